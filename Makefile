@@ -1,0 +1,41 @@
+# Sibtick build. `make` builds every generated view from source; `make loop` runs the locked loop at
+# the typical corner (the main job); `make test` runs the script tests, then signoff on each
+# configuration in signoff/.
+
+SHELL      := bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+ANALOG     := sibtick_gen sibtick_kdist sibtick_rc sibtick_c0 sibtick_int sibtick_v2i sibtick_vco
+NETLISTS   := $(ANALOG:%=build/xschem/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl loop test tests signoff clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder; CI starts with an empty HOME.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+rtl: build/rtl/sibtick_phase.spice
+
+build/rtl/sibtick_phase.spice: rtl/sibtick_phase.sv scripts/synth_phase.tcl
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth_phase.log -c scripts/synth_phase.tcl
+
+loop: all
+	signoff sim signoff/sibtick.toml loop --corner tt
+
+tests:
+	tclsh tests/all.tcl
+
+test: all tests
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build
