@@ -3,7 +3,8 @@ int_xfer: integrator preset, transfer settling at CK64 = 125 MHz, and offset at 
 * The phases come from 1 kOhm sources with 100 ps edges at CK64 = 125 MHz (T = 8 ns, frame 64 ns):
 * XFER high for 1.5 T from the frame start, INT high for 1.5 T from 6 T. VC is held by a source
 * (1 kOhm) at V_R for frames 0-9, then at V_R + 20 mV. VCTRL drives the V-to-I and the VCO.
-*   f_start_mhz, start_err_pct: VCO right after the preset, against the typical code's lock
+*   vctrl_pre_v, f_start_mhz, start_err_pct: VCTRL and the VCO from 400 ns (300 ns after EN, the
+*     OTA settled, no error yet), against the typical code's lock
 *     (50, 64, 86 MHz at -40, 27, 125 C, quadratic in T)
 *   vos_mv: lock-point offset, the V_C - V_R at which VCTRL stands still, from the VCTRL drift
 *     over frames 3-9 with VC = V_R:  dVCTRL/frame = (C_S/C_INT)*(V_C - V_R - vos)
@@ -45,7 +46,7 @@ cck ck 0 30f
 vcs1 cs1 0 dc 0 ac 1
 xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 vci1 ci1 0 dc 0 ac 1
-xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 .control
 save vctrl vr xdut.vinv ck tc vdd i(vcs1) i(vci1)
 ac lin 1 1meg 1meg
@@ -56,8 +57,8 @@ tran 0.05n 1.1u 0 0.05n
 let tcel = v(tc)[0]
 let ftyp = 58.2565281e6 + 0.210179160e6*tcel + 9.41489214e1*tcel^2
 let vh = v(vdd)[0]/2
-meas tran ta when v(ck)=vh td=150n rise=1
-meas tran tb when v(ck)=vh td=150n rise=5
+meas tran ta when v(ck)=vh td=400n rise=1
+meas tran tb when v(ck)=vh td=400n rise=5
 let f_start_mhz = 4/(tb - ta)/1e6
 let start_err_pct = 100*(4/(tb - ta)/ftyp - 1)
 * VCTRL at the end of INT of frame k: 100n + 64n*k + 60n
@@ -73,7 +74,7 @@ meas tran dmax max vdiff from=868n to=879.8n
 meas tran dmin min vdiff from=868n to=879.8n
 meas tran dend find vdiff at=879.8n
 let residue_pct = 100*abs(dend)/max(abs(dmax), abs(dmin))
-meas tran vpre find v(vctrl) at=145n
+meas tran vpre find v(vctrl) at=400n
 let cs_over_ci = {$pa}.rcs
 echo "vctrl_pre_v = $&vpre"
 echo "f_start_mhz = $&f_start_mhz"

@@ -8,11 +8,11 @@ T {sibtick_int: charge-transfer integrator. INT: C_S from VC to VR; XFER: C_S fr
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=SB}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=SA}
-T {CS: C_S; bottom plate on the driven side (SA)} -60 -110 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CI model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {CS: C_S 325 fF, bottom plate on the driven side; C_S/C_INT = 1.35 gives g ~0.8 with K ~1.8/V} -60 -110 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=CI model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l3 lab=VINV}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l4 lab=VCTRL}
-T {CI: C_INT; bottom plate on the OTA output} 300 -110 0 0 0.20 0.20 {}
+T {CI: C_INT 240 fF, bottom plate on the OTA output} 300 -110 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=CL model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=VCTRL}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l6 lab=VSS}
@@ -25,6 +25,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=VC}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l8 lab=PHI_INT}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l9 lab=SA}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l10 lab=VSS}
+T {MSA1N: 0.84/0.15: ~1.2 kOhm at 0.5 V} -60 150 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 260 0 0 {name=MSA1P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -41,6 +42,7 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l15 lab=VR}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l16 lab=PHI_INT}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l17 lab=SB}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l18 lab=VSS}
+T {MSB1N: 0.84/0.15: ~1.2 kOhm at 0.5 V} 660 150 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 260 0 0 {name=MSB1P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -57,6 +59,7 @@ C {devices/lab_pin.sym} 1460 230 0 1 {name=l23 lab=VR}
 C {devices/lab_pin.sym} 1420 260 0 0 {name=l24 lab=PHI_XFER}
 C {devices/lab_pin.sym} 1460 290 0 1 {name=l25 lab=SA}
 C {devices/lab_pin.sym} 1460 260 0 1 {name=l26 lab=VSS}
+T {MSA2N: 0.84/0.15: ~1.2 kOhm at 0.5 V} 1380 150 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 260 0 0 {name=MSA2P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,6 +76,7 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l31 lab=VINV}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l32 lab=PHI_XFER}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l33 lab=SB}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l34 lab=VSS}
+T {MSB2N: 0.84/0.15: ~1.2 kOhm at 0.5 V} -60 410 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 520 0 0 {name=MSB2P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -170,7 +174,7 @@ C {devices/lab_pin.sym} 1100 1070 0 1 {name=l75 lab=F1}
 C {devices/lab_pin.sym} 1060 1040 0 0 {name=l76 lab=VR}
 C {devices/lab_pin.sym} 1100 1010 0 1 {name=l77 lab=TAIL}
 C {devices/lab_pin.sym} 1100 1040 0 1 {name=l78 lab=TAIL}
-T {MPI1: non-inverting input, body on source} 1020 930 0 0 0.20 0.20 {}
+T {MPI1: 24/0.8 lvt, body on source: moderate inversion, gm ~48 uS; low offset} 1020 930 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1040 0 0 {name=MPI2 W=24 L=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,7 +285,7 @@ C {sky130_fd_pr/res_high_po.sym} 1440 1560 0 0 {name=RPF W=0.35 L=270 model=res_
 C {devices/lab_pin.sym} 1440 1530 0 1 {name=l127 lab=PF}
 C {devices/lab_pin.sym} 1440 1590 0 1 {name=l128 lab=PG}
 C {devices/lab_pin.sym} 1420 1560 0 0 {name=l129 lab=VSS}
-T {RPF: feed} 1380 1450 0 0 0.20 0.20 {}
+T {RPF: ~250 kOhm: about 5 uA while EN is low, none after} 1380 1450 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1560 0 0 {name=MPD W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -291,10 +295,11 @@ C {devices/lab_pin.sym} 1780 1560 0 0 {name=l131 lab=PG}
 C {devices/lab_pin.sym} 1820 1590 0 1 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} 1820 1560 0 1 {name=l133 lab=VSS}
 T {MPD: replica of the V2I device} 1740 1450 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RP1 W=0.35 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RP1 W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l134 lab=PG}
 C {devices/lab_pin.sym} 0 1850 0 1 {name=l135 lab=PT}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l136 lab=VSS}
+T {RP1: RP2/(RP1+RP2) = 0.80: VCTRL starts at V_R + 0.80 VGS(MPD)} -60 1710 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 360 1820 0 0 {name=RP2 W=0.35 L=168 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 1790 0 1 {name=l137 lab=PT}
 C {devices/lab_pin.sym} 360 1850 0 1 {name=l138 lab=VSS}

@@ -13,12 +13,12 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=DV}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VCTRL}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=SV}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MNV: V-to-I device} -60 -110 0 0 0.20 0.20 {}
+T {MNV: lvt 10/1: low VGS leaves room for degeneration below VDD-0.3 at ss_cold} -60 -110 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=RV W=1.41 L=135 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l5 lab=SV}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l7 lab=VSS}
-T {RV: degeneration, res_high_po like R0} 300 -110 0 0 0.20 0.20 {}
+T {RV: 31 kOhm res_high_po like R0: ~0.33 V at lock, current follows 1/R} 300 -110 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNC W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 740 -30 0 1 {name=l8 lab=IVCO}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l9 lab=EN}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l10 lab=DV}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l11 lab=VSS}
-T {MNC: EN switch and cascode} 660 -110 0 0 0.20 0.20 {}
+T {MNC: EN switch, also a cascode for MNV} 660 -110 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MNFB W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1460 -30 0 1 {name=l16 lab=DV}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l17 lab=IB_V2I}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l19 lab=VSS}
-T {MNF: floor current 1:1} 1380 -110 0 0 0.20 0.20 {}
+T {MNF: floor 1:1 (2 uA): ring runs at ~11 MHz at ss_cold with MNV off} 1380 -110 0 0 0.20 0.20 {}
 C {devices/iopin.sym} -400 -440 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -410 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -380 0 0 {name=p3 lab=EN}

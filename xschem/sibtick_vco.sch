@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=IVCO}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IVCO}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {MPD: diode that the V-to-I sinks from; starve devices mirror it 1:1} -60 -110 0 0 0.20 0.20 {}
+T {MPD: 20/1 lvt diode the V-to-I sinks from: low VSG keeps IVCO >= 0.8 V at ss_cold; starve devices copy it 1:1} -60 -110 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MPEN W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l17 lab=T1}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=IVCO}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=VDD}
-T {MS1: starve source, 1:1 copy of MPD} -60 150 0 0 0.20 0.20 {}
+T {MS1: starve source 1:1 of MPD; L=1 limits DIBL so the copy holds at ff_hot} -60 150 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 260 0 0 {name=MPA1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,6 +58,7 @@ C {devices/lab_pin.sym} 380 290 0 1 {name=l21 lab=ON1}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l22 lab=ON4}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l23 lab=T1}
 C {devices/lab_pin.sym} 380 260 0 1 {name=l24 lab=VDD}
+T {MPA1: 1/0.35 lvt: a switch, MS limits the current} 300 150 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=MNA1 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,6 +67,7 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l25 lab=ON1}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l26 lab=ON4}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l27 lab=VSSR}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l28 lab=VSS}
+T {MNA1: 0.6/0.15: fall much faster than the starved rise} 660 150 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 260 0 0 {name=MPB1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,6 +92,7 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l37 lab=ON1}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l38 lab=OP1}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l39 lab=T1}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l40 lab=VDD}
+T {MPXA1: latch at minimum size: weaker than the main pair} -60 410 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=MNXA1 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,6 +120,7 @@ C {devices/lab_pin.sym} 1100 520 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 520 0 0 {name=CP1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 490 0 1 {name=l53 lab=OP1}
 C {devices/lab_pin.sym} 1440 550 0 1 {name=l54 lab=VSS}
+T {CP1: 3x3 um MIM ~22 fF, about 60% of the node: f follows the MIM corner like C0} 1380 410 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 520 0 0 {name=CN1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 490 0 1 {name=l55 lab=ON1}
 C {devices/lab_pin.sym} 1800 550 0 1 {name=l56 lab=VSS}
@@ -128,7 +132,7 @@ C {devices/lab_pin.sym} 20 810 0 1 {name=l57 lab=T2}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l58 lab=IVCO}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l60 lab=VDD}
-T {MS2: starve source, 1:1 copy of MPD} -60 670 0 0 0.20 0.20 {}
+T {MS2: starve source 1:1 of MPD; L=1 limits DIBL so the copy holds at ff_hot} -60 670 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 780 0 0 {name=MPA2 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,6 +141,7 @@ C {devices/lab_pin.sym} 380 810 0 1 {name=l61 lab=ON2}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l62 lab=OP1}
 C {devices/lab_pin.sym} 380 750 0 1 {name=l63 lab=T2}
 C {devices/lab_pin.sym} 380 780 0 1 {name=l64 lab=VDD}
+T {MPA2: 1/0.35 lvt: a switch, MS limits the current} 300 670 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 780 0 0 {name=MNA2 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -145,6 +150,7 @@ C {devices/lab_pin.sym} 740 750 0 1 {name=l65 lab=ON2}
 C {devices/lab_pin.sym} 700 780 0 0 {name=l66 lab=OP1}
 C {devices/lab_pin.sym} 740 810 0 1 {name=l67 lab=VSSR}
 C {devices/lab_pin.sym} 740 780 0 1 {name=l68 lab=VSS}
+T {MNA2: 0.6/0.15: fall much faster than the starved rise} 660 670 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 780 0 0 {name=MPB2 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,6 +175,7 @@ C {devices/lab_pin.sym} 20 1070 0 1 {name=l77 lab=ON2}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l78 lab=OP2}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l79 lab=T2}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l80 lab=VDD}
+T {MPXA2: latch at minimum size: weaker than the main pair} -60 930 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1040 0 0 {name=MNXA2 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,6 +203,7 @@ C {devices/lab_pin.sym} 1100 1040 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1040 0 0 {name=CP2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1010 0 1 {name=l93 lab=OP2}
 C {devices/lab_pin.sym} 1440 1070 0 1 {name=l94 lab=VSS}
+T {CP2: 3x3 um MIM ~22 fF, about 60% of the node: f follows the MIM corner like C0} 1380 930 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1040 0 0 {name=CN2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1010 0 1 {name=l95 lab=ON2}
 C {devices/lab_pin.sym} 1800 1070 0 1 {name=l96 lab=VSS}
@@ -207,7 +215,7 @@ C {devices/lab_pin.sym} 20 1330 0 1 {name=l97 lab=T3}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l98 lab=IVCO}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l100 lab=VDD}
-T {MS3: starve source, 1:1 copy of MPD} -60 1190 0 0 0.20 0.20 {}
+T {MS3: starve source 1:1 of MPD; L=1 limits DIBL so the copy holds at ff_hot} -60 1190 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1300 0 0 {name=MPA3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -216,6 +224,7 @@ C {devices/lab_pin.sym} 380 1330 0 1 {name=l101 lab=ON3}
 C {devices/lab_pin.sym} 340 1300 0 0 {name=l102 lab=OP2}
 C {devices/lab_pin.sym} 380 1270 0 1 {name=l103 lab=T3}
 C {devices/lab_pin.sym} 380 1300 0 1 {name=l104 lab=VDD}
+T {MPA3: 1/0.35 lvt: a switch, MS limits the current} 300 1190 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=MNA3 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,6 +233,7 @@ C {devices/lab_pin.sym} 740 1270 0 1 {name=l105 lab=ON3}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l106 lab=OP2}
 C {devices/lab_pin.sym} 740 1330 0 1 {name=l107 lab=VSSR}
 C {devices/lab_pin.sym} 740 1300 0 1 {name=l108 lab=VSS}
+T {MNA3: 0.6/0.15: fall much faster than the starved rise} 660 1190 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1300 0 0 {name=MPB3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,6 +258,7 @@ C {devices/lab_pin.sym} 20 1590 0 1 {name=l117 lab=ON3}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l118 lab=OP3}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l119 lab=T3}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l120 lab=VDD}
+T {MPXA3: latch at minimum size: weaker than the main pair} -60 1450 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1560 0 0 {name=MNXA3 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -275,6 +286,7 @@ C {devices/lab_pin.sym} 1100 1560 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1560 0 0 {name=CP3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1530 0 1 {name=l133 lab=OP3}
 C {devices/lab_pin.sym} 1440 1590 0 1 {name=l134 lab=VSS}
+T {CP3: 3x3 um MIM ~22 fF, about 60% of the node: f follows the MIM corner like C0} 1380 1450 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1560 0 0 {name=CN3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1530 0 1 {name=l135 lab=ON3}
 C {devices/lab_pin.sym} 1800 1590 0 1 {name=l136 lab=VSS}
@@ -286,7 +298,7 @@ C {devices/lab_pin.sym} 20 1850 0 1 {name=l137 lab=T4}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l138 lab=IVCO}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l139 lab=VDD}
 C {devices/lab_pin.sym} 20 1820 0 1 {name=l140 lab=VDD}
-T {MS4: starve source, 1:1 copy of MPD} -60 1710 0 0 0.20 0.20 {}
+T {MS4: starve source 1:1 of MPD; L=1 limits DIBL so the copy holds at ff_hot} -60 1710 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1820 0 0 {name=MPA4 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -295,6 +307,7 @@ C {devices/lab_pin.sym} 380 1850 0 1 {name=l141 lab=ON4}
 C {devices/lab_pin.sym} 340 1820 0 0 {name=l142 lab=OP3}
 C {devices/lab_pin.sym} 380 1790 0 1 {name=l143 lab=T4}
 C {devices/lab_pin.sym} 380 1820 0 1 {name=l144 lab=VDD}
+T {MPA4: 1/0.35 lvt: a switch, MS limits the current} 300 1710 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1820 0 0 {name=MNA4 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,6 +316,7 @@ C {devices/lab_pin.sym} 740 1790 0 1 {name=l145 lab=ON4}
 C {devices/lab_pin.sym} 700 1820 0 0 {name=l146 lab=OP3}
 C {devices/lab_pin.sym} 740 1850 0 1 {name=l147 lab=VSSR}
 C {devices/lab_pin.sym} 740 1820 0 1 {name=l148 lab=VSS}
+T {MNA4: 0.6/0.15: fall much faster than the starved rise} 660 1710 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1820 0 0 {name=MPB4 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -327,6 +341,7 @@ C {devices/lab_pin.sym} 20 2110 0 1 {name=l157 lab=ON4}
 C {devices/lab_pin.sym} -20 2080 0 0 {name=l158 lab=OP4}
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l159 lab=T4}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l160 lab=VDD}
+T {MPXA4: latch at minimum size: weaker than the main pair} -60 1970 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 2080 0 0 {name=MNXA4 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -354,6 +369,7 @@ C {devices/lab_pin.sym} 1100 2080 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2080 0 0 {name=CP4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 2050 0 1 {name=l173 lab=OP4}
 C {devices/lab_pin.sym} 1440 2110 0 1 {name=l174 lab=VSS}
+T {CP4: 3x3 um MIM ~22 fF, about 60% of the node: f follows the MIM corner like C0} 1380 1970 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2080 0 0 {name=CN4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 2050 0 1 {name=l175 lab=ON4}
 C {devices/lab_pin.sym} 1800 2110 0 1 {name=l176 lab=VSS}
