@@ -4,7 +4,10 @@
 * sources, DC 0): into the OTA output (VBP or VBT) for the feedback path H = v_d/v_out, and into the
 * OTA's non-inverting input node (A or B) for the forward gain A = v_out/v_d, v_d = v(in+) - v(E1).
 * Each injection sees only the OTA as the source driving the output node, so T = -A*H is the return
-* ratio at the OTA's transconductance; pm = 180 + phase(T) at |T| = 1.
+* ratio at the OTA's transconductance; pm = 180 + phase(T) at |T| = 1. Checked once against
+* Middlebrook's double injection at a 0 V source put between the OTA outputs and the unit gates in a
+* copy of the cell (tt): 89.7 and 77.2 deg there, 89.3 and 78.1 deg here. Below crossover the two
+* differ (the OTA also answers its tail current and common mode), so no low-frequency gain is printed.
 * err_ptat_mv, err_ctat_mv: OTA input errors |V(A)-V(E1)|, |V(B)-V(E1)| at the operating point.
 
 Vdd vdd 0 {vdd}
@@ -47,8 +50,6 @@ ac dec 20 10 1g
 let t = -(v(vbp)/(v(xdut.a) - v(xdut.e1)))*ac1.hp
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
-let tdb = db(t)
-meas ac t_ptat_dc_db find tdb at=10
 meas ac ugf_ptat_hz when tmag=1 fall=1
 let ugf_ptat_khz = ugf_ptat_hz/1e3
 meas ac phase_ptat_deg find tph when tmag=1 fall=1
@@ -65,8 +66,6 @@ ac dec 20 10 1g
 let t = -(v(vbt)/(v(xdut.b) - v(xdut.e1)))*ac3.hc
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
-let tdb = db(t)
-meas ac t_ctat_dc_db find tdb at=10
 meas ac ugf_ctat_hz when tmag=1 fall=1
 let ugf_ctat_khz = ugf_ctat_hz/1e3
 meas ac phase_ctat_deg find tph when tmag=1 fall=1

@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 1920 760 0 0 {name=l195 lab=TC2[0]}
 C {devices/lab_pin.sym} 1960 790 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1960 760 0 1 {name=l197 lab=VSS}
 T {OTA_P forces V(A) = V(E1), so dVBE falls on R_BP. OTA_C forces V(B) = V(E1). NMOS-lvt input, lvt mirror load at the unit current density (no systematic offset), tail of one unit current.} -400 890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 940 0 0 {name=MN1 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 940 0 0 {name=MN1 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -351,9 +351,10 @@ C {devices/lab_pin.sym} -380 910 0 1 {name=l198 lab=da}
 C {devices/lab_pin.sym} -420 940 0 0 {name=l199 lab=A}
 C {devices/lab_pin.sym} -380 970 0 1 {name=l200 lab=ta}
 C {devices/lab_pin.sym} -380 940 0 1 {name=l201 lab=VSS}
-T {MN1,2: OTA_P input pair, lvt 8/4:} -440 985 0 0 0.18 0.18 {}
-T {weak inversion, VGS ~0.3-0.45 V} -440 999 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 940 0 0 {name=MN2 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {MN1,2: OTA_P input pair, lvt 16/4:} -440 985 0 0 0.18 0.18 {}
+T {weak inversion, VGS ~0.3-0.45 V;} -440 999 0 0 0.18 0.18 {}
+T {64 um2 for ~0.7 mV sigma each} -440 1013 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 940 0 0 {name=MN2 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -361,7 +362,7 @@ C {devices/lab_pin.sym} -120 910 0 1 {name=l202 lab=VBP}
 C {devices/lab_pin.sym} -160 940 0 0 {name=l203 lab=E1}
 C {devices/lab_pin.sym} -120 970 0 1 {name=l204 lab=ta}
 C {devices/lab_pin.sym} -120 940 0 1 {name=l205 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 940 0 0 {name=ML1 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 940 0 0 {name=ML1 W=2 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -369,10 +370,10 @@ C {devices/lab_pin.sym} 140 910 0 1 {name=l206 lab=VDD}
 C {devices/lab_pin.sym} 100 940 0 0 {name=l207 lab=da}
 C {devices/lab_pin.sym} 140 970 0 1 {name=l208 lab=da}
 C {devices/lab_pin.sym} 140 940 0 1 {name=l209 lab=VDD}
-T {ML1,2: load = half a unit at} 80 985 0 0 0.18 0.18 {}
+T {ML1,2: load 2/16 = half a unit at} 80 985 0 0 0.18 0.18 {}
 T {half its current: VBP sits where} 80 999 0 0 0.18 0.18 {}
 T {the units need it, no offset} 80 1013 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 940 0 0 {name=ML2 W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 940 0 0 {name=ML2 W=2 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -397,7 +398,10 @@ C {devices/lab_pin.sym} -380 1060 0 1 {name=l218 lab=db}
 C {devices/lab_pin.sym} -420 1090 0 0 {name=l219 lab=B}
 C {devices/lab_pin.sym} -380 1120 0 1 {name=l220 lab=tb}
 C {devices/lab_pin.sym} -380 1090 0 1 {name=l221 lab=VSS}
-T {MN3,4: OTA_C input pair} -440 1135 0 0 0.18 0.18 {}
+T {MN3,4, ML3,4: OTA_C, half the area of} -440 1135 0 0 0.18 0.18 {}
+T {OTA_P: its offset matters 20x less (on} -440 1149 0 0 0.18 0.18 {}
+T {VBE, not dVBE), and its mirror pole must} -440 1163 0 0 0.18 0.18 {}
+T {stay above the 0.2-0.7 MHz crossover} -440 1177 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 1090 0 0 {name=MN4 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

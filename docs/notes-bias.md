@@ -2,16 +2,17 @@
 
 Schematic figures, from `signoff sim signoff/sibtick.toml BENCH --corner C` on the xschem netlists
 (no layout yet). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff,
-1.98 V, 125 C, R and C low). No mismatch run yet.
+1.98 V, 125 C, R and C low). One mismatch run: kdist_temp, 10 samples at tt.
 
 ## What the blocks are
 
 **sibtick_gen.** Q1 (x1) and Q2 (x5, five instances) pnp_05v5_W3p40L3p40. A unit is an lvt PMOS
 2/8 at ~0.56 uA (I_P/4); every branch is 4 (or 1) units with a cascode of lvt 2/2 a unit at VCAS,
 exactly as kdist builds its outputs, so generator and kdist units sit at the same drain voltage.
-OTA_P (NMOS-lvt 8/4 pair, lvt mirror load 1/8, tail I_P/4) forces V(A) = V(E1): dVBE on
-R_BP = 2 units of res_high_po 0.69/18.7 (~18.7 kOhm), I_P = 2.25 uA at 27 C tt. OTA_C (same, tail
-I_T/4) forces V(B) = V(E1): VBE on R_BC = 32 units + the TC2 trim, I_T = 2.29 uA at code 4. The
+OTA_P (NMOS-lvt 16/4 pair, lvt mirror load 2/16, tail I_P/4) forces V(A) = V(E1): dVBE on
+R_BP = 2 units of res_high_po 0.69/18.7 (~18.7 kOhm), I_P = 2.26 uA at 27 C tt. OTA_C (pair 8/4,
+load 1/8, tail I_T/4) forces V(B) = V(E1): VBE on R_BC = 32 units + the TC2 trim, I_T = 2.29 uA at
+code 4. The
 OTA loads run at the units' current density, so VBP and VBT sit where the units need them and the
 OTAs have no systematic offset. VCAS: lvt diode 0.6/20 fed by I_T/4. Start-up: see below.
 
@@ -29,29 +30,36 @@ res_high_po; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gen_loop | pm_ptat_deg | 89.3 | 89.2 | 89.3 |
+| gen_loop | pm_ptat_deg | 87.2 | 87.3 | 87.2 |
 | gen_loop | pm_ctat_deg | 78.1 | 71.1 | 83.7 |
-| gen_loop | ugf_ptat_khz / ugf_ctat_khz | 53 / 400 | 52 / 659 | 53 / 183 |
-| gen_loop | err_ptat_mv / err_ctat_mv | 0.086 / 0.086 | 0.067 / 0.064 | 0.155 / 0.138 |
-| gen_start | i_min_ua (I_P, I_T 100 us after a 1 ms ramp) | 2.25 | 1.61 | 1.85 |
-| gen_start | idd_gen_ua (generator, started) | 9.71 | 8.30 | 11.52 |
-| kdist_temp | ir_27_ua / ic_27_ua | 40.01 / 39.97 | 35.78 / 35.68 | 46.08 / 46.09 |
-| kdist_temp | ratio_27 (I_C/I_R, typical codes) | 0.9988 | 0.9973 | 1.0002 |
-| kdist_temp | drift_pct ((I_C/I_R)/R0, -40..125 C, C0 flat) | 0.083 | 0.125 | 0.094 |
+| gen_loop | ugf_ptat_khz / ugf_ctat_khz | 59 / 400 | 58 / 659 | 60 / 183 |
+| gen_loop | err_ptat_mv / err_ctat_mv | 0.027 / 0.086 | 0.033 / 0.064 | 0.043 / 0.138 |
+| gen_start | i_min_ua (I_P, I_T 100 us after a 1 ms ramp) | 2.26 | 1.61 | 1.85 |
+| gen_start | idd_gen_ua (generator, started) | 9.72 | 8.30 | 11.54 |
+| kdist_temp | ir_27_ua / ic_27_ua | 40.02 / 39.98 | 35.78 / 35.69 | 46.09 / 46.11 |
+| kdist_temp | ratio_27 (I_C/I_R, typical codes) | 0.9989 | 0.9974 | 1.0003 |
+| kdist_temp | drift_pct ((I_C/I_R)/R0, -40..125 C, C0 flat) | 0.082 | 0.123 | 0.100 |
 | kdist_temp | vr_m40_v / vr_27_v / vr_125_v | 0.497 / 0.440 / 0.349 | 0.502 / 0.444 / 0.353 | 0.492 / 0.435 / 0.345 |
 | kdist_en | settle_ns (I_C/I_R to 0.05% after EN) | 8.9 | 8.8 | 8.8 |
-| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.2 / 94.2 | 94.3 / 94.3 | 87.7 / 87.7 |
+| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.3 / 94.3 | 94.3 / 94.3 | 87.8 / 87.8 |
 | kdist_rout | rout_ir_mohm / rout_ic_mohm (0..0.6 V) | 134 / 137 | 82 / 88 | 75 / 72 |
 
+Mismatch, kdist_temp at tt, 10 samples: drift_pct 0.065..0.137% (TC codes fixed), ratio_27 sigma
+0.27%, I_R sigma 0.35 uA. Supply, kdist_temp at tt: ratio_27 0.99889 at 1.62 V and at 1.98 V.
+
 Crossings run once (bench, corner, --at): gen_start at ss_cold --at temp=125: i_min 1.44 uA;
-gen_start at ff_hot --at vdd=1.62: 1.85 uA; gen_loop at ff_hot --at vdd=1.62: pm 89.3 / 83.6 deg;
-kdist_rout at ss_cold --at temp=125: 94 / 90 MOhm; at ff_hot --at vdd=1.62: 59 / 52 MOhm.
+gen_start at ff_hot --at vdd=1.62: 1.85 uA; gen_loop at ff_hot --at vdd=1.62: pm 87.2 / 83.6 deg,
+at ss_cold --at temp=125: 87.0 / 82.6 deg; kdist_rout at ss_cold --at temp=125: 94 / 90 MOhm, at
+ff_hot --at vdd=1.62: 59 / 52 MOhm; kdist_en at ff_hot --at vdd=1.62: 9.4 ns.
 Passives against transistors (ss with low R) was not run: `--at` does not reach the R corner.
 
 The loop benches open each loop at its OTA by two AC current injections (gen_loop.sp says how):
 the OTA output and the units' gates are one net inside the cell, so a series L cannot be put
 between them from a bench; the two injections give the return ratio at the OTA without changing
-the circuit. Not yet cross-checked against a drawn break in a copy of the cell.
+the circuit. Checked once at tt against Middlebrook's double injection at a 0 V source put between
+the OTA outputs and the gates in a copy of the cell: PM 89.7 / 77.2 deg there against 89.3 / 78.1
+deg (with the earlier OTA_P 8/4); below crossover the two differ, so no low-frequency gain is
+printed.
 
 ## K-fit (scripts/kfit.tcl)
 
@@ -61,25 +69,25 @@ front end's C0(T) table was not there yet, so C0's off-state junction share is n
 
 | output | value |
 |---|---|
-| PTAT share of I_R, of I_C at 27 C (a, b) | 0.0865, 0.1691 |
-| K_RP, K_RC, K_CP, K_CC (in I_P, I_T) | 1.535, 15.959, 3.001, 14.516 |
+| PTAT share of I_R, of I_C at 27 C (a, b) | 0.0871, 0.1697 |
+| K_RP, K_RC, K_CP, K_CC (in I_P, I_T) | 1.543, 15.949, 3.007, 14.505 |
 | units: N_RP, N_RC, N_CP, N_CC | 6, 64, 9.75, 58.25 |
 | typical TC1 code, TC2 code | 15, 4 |
-| drift of the exact fit / of the realised mirrors (model) | 0.083% / 0.070% |
-| I_C/I_R at 27 C (model) | 0.9995 |
+| drift of the exact fit / of the realised mirrors (model) | 0.083% / 0.068% |
+| I_C/I_R at 27 C (model) | 0.9996 |
 | TC1 step, range from the typical code | 10.2 ppm/K, -158 / +158 ppm/K |
-| ss_cold, ff_hot best codes with these mirrors | (15, 3), (15, 4) |
-| drift at the typical codes: ss_cold, ff_hot (model) | 0.080%, 0.060% |
+| ss_cold, ff_hot best codes with these mirrors | (15, 3), (14, 0) |
+| drift at the typical codes: ss_cold, ff_hot (model) | 0.079%, 0.066% |
 
-The transistor bench (kdist_temp) gives 0.083% at tt, against the model's 0.070%: the stacks and
+The transistor bench (kdist_temp) gives 0.082% at tt, against the model's 0.068%: the stacks and
 the trim device are not exact fractions of a unit.
 
 **TC2 trim.** R_BC = 32 + (7 - code)/4 units: a step of 1/4 unit (0.76% of I_T), range 5.0% of
-I_T. The corners' optimal PTAT share of I_R spans a = 0.0853..0.0874, which needs an I_T range of
-2.6%; the trim covers it with about 2x, since C0's junction share (its own TC) is not in the fit
-yet. With the kit's models the TC2 trim moves the drift by less than 0.01% over its range
+I_T. The corners' optimal PTAT share of I_R spans a = 0.0858..0.0882, which needs an I_T range of
+3.0%; the trim covers it with 1.7x, since C0's junction share (its own TC) is not in the fit yet. With the kit's models the TC2 trim moves the drift by less than 0.01% over its range
 (TC2 of I_C/I_R changes by ~0.004 ppm/K^2 a code), so its typical optimum is flat: the script
-takes codes within 0.002 %-points of the least drift as equal and keeps the one nearest the middle.
+takes codes within 0.002 %-points of the least drift as equal and keeps the one nearest the middle;
+the corners' best TC2 codes (3 at ss_cold, 0 at ff_hot) move their drift by 0.02% or less.
 
 ## Design failures met (cause, fix)
 
@@ -88,22 +96,26 @@ takes codes within 0.002 %-points of the least drift as equal and keeps the one 
    (VBP >= 0.7 V at ss_cold) and an lvt NMOS input pair.
 2. **CTAT OTA offset 0.8 mV at ff 125 C** with its tail from the PTAT bias: the load current did
    not follow I_T. Fix: tail from I_T/4 (VBM), loads at the units' density: 0.14 mV.
-3. **TC1 trim range short.** A 1/8-unit LSB gave 9.4 ppm/K a step, +-145 ppm/K. Fix: I_P raised
+3. **OTA_C phase margin 52 deg at ss_cold** after both OTAs were doubled for matching: the mirror
+   pole (2/16 loads) came down to ~0.5 MHz, at the CTAT loop's crossover (R_BC makes that loop
+   7-11x faster than the PTAT loop). Fix: only OTA_P doubled (its offset lands on dVBE); OTA_C
+   kept at 8/4 and 1/8: 71 deg.
+4. **TC1 trim range short.** A 1/8-unit LSB gave 9.4 ppm/K a step, +-145 ppm/K. Fix: I_P raised
    to 2.25 uA (R_BP 18.7 kOhm) and an LSB device lvt 0.65/20 = 0.137 unit (+-4.5% over process):
    10.2 ppm/K, +-158 ppm/K.
-4. **Trim bit switches leaking at 125 C.** lvt switches leaked ~0.1 uA into I_C (drift 0.24% at
+5. **Trim bit switches leaking at 125 C.** lvt switches leaked ~0.1 uA into I_C (drift 0.24% at
    code 15, 0.69% at 16). Fix: standard-Vt bit switches (0.09% and monotonic in code).
-5. **EN kicked the bias lines.** Switching the kdist units off and on moved their gate charge:
+6. **EN kicked the bias lines.** Switching the kdist units off and on moved their gate charge:
    VBP dropped 36 mV at EN and I_C/I_R took > 2 us to recover. Fix: EN steers the cascode drains
    between output and VSS; the units stay in saturation: 8.9 ns. Cost: the outputs' current
    flows in standby (94 uA with EN low at tt).
-6. **Trapezoidal ringing** on the ideal-source probe currents in kdist_en (a +-1% limit cycle
+7. **Trapezoidal ringing** on the ideal-source probe currents in kdist_en (a +-1% limit cycle
    that is not in the circuit). Fix: Gear integration in that bench.
-7. **Output resistance 8 MOhm at ss_cold**: units at the edge of saturation (VSD 0.32 V, VDSAT
+8. **Output resistance 8 MOhm at ss_cold**: units at the edge of saturation (VSD 0.32 V, VDSAT
    0.22 V). Fix: VCAS diode at 1/8 of a unit's W/L, cascodes 2/2: 82 MOhm. Then at ss, 125 C,
    1.62 V VCAS fell to 0.08 V and the cascodes left saturation (16 MOhm): VCAS diode now fed by
    I_T/4 (CTAT) and 0.6/20: >= 52 MOhm at every corner and crossing run.
-8. **Start-up.** (a) The operating point found the injected state: the pull-down beat the sense.
+9. **Start-up.** (a) The operating point found the injected state: the pull-down beat the sense.
    (b) A latch (zero current once started) was set to "started" during the 1 ms ramp by the
    sense devices' leakage; with capacitors to set it, it released at VDD 0.65 V with VCAS high,
    the cascodes off and no current anywhere; sensing the real branch currents (VBN, VBM) and
@@ -117,7 +129,7 @@ takes codes within 0.002 %-points of the least drift as equal and keeps the one 
 
 - Start-up draws 0.1 uA once started (target: none).
 - Standby current with EN low is the full 94 uA at tt (steering keeps the bias lines still).
-- No mismatch run: the OTA_P offset (input pair 8/4, sigma ~1.5 mV estimated) moves I_P by ~3.5%
-  sigma, and with it the TC1 of I_C/I_R by ~10 ppm/K.
+- Mismatch: one 10-sample run (above). OTA_P offset is estimated at ~1.1 mV sigma (16/4 pair,
+  2/16 loads), 2.6% of I_P; chopping is later work.
 - C0(T) from the front end's c0 bench is not in the fit; R0 is taken as one res_high_po 1.41/46.5.
 - Generator 11.5 uA at ff_hot (budget 12 uA).
