@@ -466,8 +466,8 @@ C {devices/lab_pin.sym} 140 1240 0 1 {name=l249 lab=VSS}
 T {MNV: I_T/4 into MCB: CTAT, so VCAS} 80 1285 0 0 0.18 0.18 {}
 T {sits higher when hot, where MCB} 80 1299 0 0 0.18 0.18 {}
 T {would otherwise push it too low} 80 1313 0 0 0.18 0.18 {}
-T {Start-up: while either branch is dead (VBN or VBM low), MSU2 holds XN high and MSU5-7 pull VBP, VBT, VCAS down. Once both carry current,} -400 1340 0 0 0.25 0.25 {}
-T {MSU1,1B pull XN to VSS: MSU5-7 are off and only MSU2 conducts, 50-130 nA. Not a latch: a latch set by capacitors released early at 125 C.} -400 1355 0 0 0.25 0.25 {}
+T {Start-up: CSX, CSY and MSU2 (lvt, on while YN is low) hold XN high at power-up: MSU5-7 pull VBP, VBT, VCAS down. Once both branches carry} -400 1340 0 0 0.25 0.25 {}
+T {current (VBN, VBM up), MSU1,1B pull XN below MSU2: YN rises, MSU2 turns off, XN falls to VSS, MSU5-7 release. No static current once started.} -400 1355 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1390 0 0 {name=MSU1 W=4 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} -380 1420 0 1 {name=l252 lab=xs}
 C {devices/lab_pin.sym} -380 1390 0 1 {name=l253 lab=VSS}
 T {MSU1,1B: sense the real branch} -440 1435 0 0 0.18 0.18 {}
 T {currents (NMOS diodes VBN, VBM):} -440 1449 0 0 0.18 0.18 {}
-T {~1 uA capacity at nominal current} -440 1463 0 0 0.18 0.18 {}
+T {1-2 uA capacity at nominal current} -440 1463 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} -140 1390 0 0 {name=MSU1B W=4 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -487,81 +487,115 @@ C {devices/lab_pin.sym} -120 1360 0 1 {name=l254 lab=xs}
 C {devices/lab_pin.sym} -160 1390 0 0 {name=l255 lab=VBM}
 C {devices/lab_pin.sym} -120 1420 0 1 {name=l256 lab=VSS}
 C {devices/lab_pin.sym} -120 1390 0 1 {name=l257 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1390 0 0 {name=MSU2 W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1390 0 0 {name=MSU2 W=0.45 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 140 1360 0 1 {name=l258 lab=VDD}
-C {devices/lab_pin.sym} 100 1390 0 0 {name=l259 lab=VSS}
+C {devices/lab_pin.sym} 100 1390 0 0 {name=l259 lab=YN}
 C {devices/lab_pin.sym} 140 1420 0 1 {name=l260 lab=xp1}
 C {devices/lab_pin.sym} 140 1390 0 1 {name=l261 lab=VDD}
-T {MSU2A-F: XN pull-up, 0.5/120 as six:} 80 1435 0 0 0.18 0.18 {}
-T {50-130 nA, above the dead-state sense} 80 1449 0 0 0.18 0.18 {}
-T {leakage at 125 C, far below its} 80 1463 0 0 0.18 0.18 {}
-T {capacity when running} 80 1477 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 1390 0 0 {name=MSU2B W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MSU2A-F: XN pull-up, lvt 0.45/120 as six:} 80 1435 0 0 0.18 0.18 {}
+T {<0.4 uA at full VDD, still tens of nA at} 80 1449 0 0 0.18 0.18 {}
+T {0.6 V and 125 C, above the sense leakage} 80 1463 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 1390 0 0 {name=MSU2B W=0.45 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 400 1360 0 1 {name=l262 lab=xp1}
-C {devices/lab_pin.sym} 360 1390 0 0 {name=l263 lab=VSS}
+C {devices/lab_pin.sym} 360 1390 0 0 {name=l263 lab=YN}
 C {devices/lab_pin.sym} 400 1420 0 1 {name=l264 lab=xp2}
 C {devices/lab_pin.sym} 400 1390 0 1 {name=l265 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1390 0 0 {name=MSU2C W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1390 0 0 {name=MSU2C W=0.45 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 660 1360 0 1 {name=l266 lab=xp2}
-C {devices/lab_pin.sym} 620 1390 0 0 {name=l267 lab=VSS}
+C {devices/lab_pin.sym} 620 1390 0 0 {name=l267 lab=YN}
 C {devices/lab_pin.sym} 660 1420 0 1 {name=l268 lab=xp3}
 C {devices/lab_pin.sym} 660 1390 0 1 {name=l269 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1390 0 0 {name=MSU2D W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1390 0 0 {name=MSU2D W=0.45 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1360 0 1 {name=l270 lab=xp3}
-C {devices/lab_pin.sym} 880 1390 0 0 {name=l271 lab=VSS}
+C {devices/lab_pin.sym} 880 1390 0 0 {name=l271 lab=YN}
 C {devices/lab_pin.sym} 920 1420 0 1 {name=l272 lab=xp4}
 C {devices/lab_pin.sym} 920 1390 0 1 {name=l273 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 1390 0 0 {name=MSU2E W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 1390 0 0 {name=MSU2E W=0.45 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1180 1360 0 1 {name=l274 lab=xp4}
-C {devices/lab_pin.sym} 1140 1390 0 0 {name=l275 lab=VSS}
+C {devices/lab_pin.sym} 1140 1390 0 0 {name=l275 lab=YN}
 C {devices/lab_pin.sym} 1180 1420 0 1 {name=l276 lab=xp5}
 C {devices/lab_pin.sym} 1180 1390 0 1 {name=l277 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 1390 0 0 {name=MSU2F W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1390 0 0 {name=MSU2F W=0.45 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1440 1360 0 1 {name=l278 lab=xp5}
-C {devices/lab_pin.sym} 1400 1390 0 0 {name=l279 lab=VSS}
+C {devices/lab_pin.sym} 1400 1390 0 0 {name=l279 lab=YN}
 C {devices/lab_pin.sym} 1440 1420 0 1 {name=l280 lab=XN}
 C {devices/lab_pin.sym} 1440 1390 0 1 {name=l281 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1540 0 0 {name=MSU5 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -400 1540 0 0 {name=MSU3 W=0.55 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -380 1510 0 1 {name=l282 lab=VBP}
+C {devices/lab_pin.sym} -380 1510 0 1 {name=l282 lab=VDD}
 C {devices/lab_pin.sym} -420 1540 0 0 {name=l283 lab=XN}
-C {devices/lab_pin.sym} -380 1570 0 1 {name=l284 lab=VSS}
-C {devices/lab_pin.sym} -380 1540 0 1 {name=l285 lab=VSS}
-T {MSU5-7: pull VBP, VBT, VCAS} -440 1585 0 0 0.18 0.18 {}
-T {down while XN is high} -440 1599 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 1540 0 0 {name=MSU6 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} -380 1570 0 1 {name=l284 lab=YN}
+C {devices/lab_pin.sym} -380 1540 0 1 {name=l285 lab=VDD}
+T {MSU3,4: inverter XN to YN} -440 1585 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} -140 1540 0 0 {name=MSU4 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -120 1510 0 1 {name=l286 lab=VBT}
+C {devices/lab_pin.sym} -120 1510 0 1 {name=l286 lab=YN}
 C {devices/lab_pin.sym} -160 1540 0 0 {name=l287 lab=XN}
 C {devices/lab_pin.sym} -120 1570 0 1 {name=l288 lab=VSS}
 C {devices/lab_pin.sym} -120 1540 0 1 {name=l289 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1540 0 0 {name=MSU7 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 1540 0 0 {name=MSU5 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 140 1510 0 1 {name=l290 lab=VCAS}
+C {devices/lab_pin.sym} 140 1510 0 1 {name=l290 lab=VBP}
 C {devices/lab_pin.sym} 100 1540 0 0 {name=l291 lab=XN}
 C {devices/lab_pin.sym} 140 1570 0 1 {name=l292 lab=VSS}
 C {devices/lab_pin.sym} 140 1540 0 1 {name=l293 lab=VSS}
+T {MSU5-7: pull VBP, VBT, VCAS} 80 1585 0 0 0.18 0.18 {}
+T {down while XN is high} 80 1599 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 380 1540 0 0 {name=MSU6 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 400 1510 0 1 {name=l294 lab=VBT}
+C {devices/lab_pin.sym} 360 1540 0 0 {name=l295 lab=XN}
+C {devices/lab_pin.sym} 400 1570 0 1 {name=l296 lab=VSS}
+C {devices/lab_pin.sym} 400 1540 0 1 {name=l297 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1540 0 0 {name=MSU7 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 660 1510 0 1 {name=l298 lab=VCAS}
+C {devices/lab_pin.sym} 620 1540 0 0 {name=l299 lab=XN}
+C {devices/lab_pin.sym} 660 1570 0 1 {name=l300 lab=VSS}
+C {devices/lab_pin.sym} 660 1540 0 1 {name=l301 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1690 0 0 {name=MSU8 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 1660 0 1 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} -420 1690 0 0 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} -380 1720 0 1 {name=l304 lab=XN}
+C {devices/lab_pin.sym} -380 1690 0 1 {name=l305 lab=VDD}
+T {MSU8: off PMOS: its leakage re-arms} -440 1735 0 0 0.18 0.18 {}
+T {the latch should the core stop} -440 1749 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 1690 0 0 {name=CSX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -140 1660 0 1 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} -140 1720 0 1 {name=l307 lab=XN}
+T {CSX, CSY: ~110 fF MIM each, set the} -180 1735 0 0 0.18 0.18 {}
+T {latch to start on a fast supply ramp} -180 1749 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1690 0 0 {name=CSY model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1660 0 1 {name=l308 lab=YN}
+C {devices/lab_pin.sym} 120 1720 0 1 {name=l309 lab=VSS}

@@ -9,12 +9,14 @@ Schematic figures, from `signoff sim signoff/sibtick.toml BENCH --corner C` on t
 **sibtick_gen.** Q1 (x1) and Q2 (x5, five instances) pnp_05v5_W3p40L3p40. A unit is an lvt PMOS
 2/8 at ~0.56 uA (I_P/4); every branch is 4 (or 1) units with a cascode of lvt 2/2 a unit at VCAS,
 exactly as kdist builds its outputs, so generator and kdist units sit at the same drain voltage.
+Start-up: a latch (XN, YN) that powers up set: while XN is high, MSU5-7 pull VBP, VBT and VCAS
+down; two NMOS in series on the bias diodes VBN and VBM (real current in both branches) pull XN
+below the lvt pull-up MSU2, YN rises and turns MSU2 off: no static current once started.
 OTA_P (NMOS-lvt 16/4 pair, lvt mirror load 2/16, tail I_P/4) forces V(A) = V(E1): dVBE on
 R_BP = 2 units of res_high_po 0.69/18.7 (~18.7 kOhm), I_P = 2.26 uA at 27 C tt. OTA_C (pair 8/4,
 load 1/8, tail I_T/4) forces V(B) = V(E1): VBE on R_BC = 32 units + the TC2 trim, I_T = 2.29 uA at
-code 4. The
-OTA loads run at the units' current density, so VBP and VBT sit where the units need them and the
-OTAs have no systematic offset. VCAS: lvt diode 0.6/20 fed by I_T/4. Start-up: see below.
+code 4. The OTA loads run at the units' current density, so VBP and VBT sit where the units need
+them and the OTAs have no systematic offset. VCAS: lvt diode 0.6/20 fed by I_T/4.
 
 **sibtick_kdist.** Outputs built from the generator's unit, cascoded (lvt 2/2 a unit):
 I_R = 6 I_P/4 + 64 I_T/4 (40.0 uA), I_C = 9.75 I_P/4 + 58.25 I_T/4 + TC1 trim (40.0 uA at code 15;
@@ -23,8 +25,8 @@ TC1 trim: 5 PTAT bits of 1, 2, 4, 8, 16 x lvt 0.65/20 (0.137 unit each), switche
 standard-Vt PMOS. EN steers each cascode drain between its output (NMOS switch, or a transmission
 gate for the IB outputs, which sit at 0.4-1.2 V) and VSS.
 
-Transistor count: sibtick_gen 38 MOS instances (58 devices with multiplicity), 6 PNP, 41
-res_high_po; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
+Transistor count: sibtick_gen 41 MOS instances (61 devices with multiplicity), 6 PNP, 41
+res_high_po, 2 MIM; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
 
 ## Figures
 
@@ -33,15 +35,15 @@ res_high_po; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
 | gen_loop | pm_ptat_deg | 87.2 | 87.3 | 87.2 |
 | gen_loop | pm_ctat_deg | 78.1 | 71.1 | 83.7 |
 | gen_loop | ugf_ptat_khz / ugf_ctat_khz | 59 / 400 | 58 / 659 | 60 / 183 |
-| gen_loop | err_ptat_mv / err_ctat_mv | 0.027 / 0.086 | 0.033 / 0.064 | 0.043 / 0.138 |
+| gen_loop | err_ptat_mv / err_ctat_mv | 0.027 / 0.086 | 0.033 / 0.064 | 0.045 / 0.141 |
 | gen_start | i_min_ua (I_P, I_T 100 us after a 1 ms ramp) | 2.26 | 1.61 | 1.85 |
-| gen_start | idd_gen_ua (generator, started) | 9.72 | 8.30 | 11.54 |
+| gen_start | idd_gen_ua (generator, started) | 9.62 | 8.25 | 11.39 |
 | kdist_temp | ir_27_ua / ic_27_ua | 40.02 / 39.98 | 35.78 / 35.69 | 46.09 / 46.11 |
 | kdist_temp | ratio_27 (I_C/I_R, typical codes) | 0.9989 | 0.9974 | 1.0003 |
 | kdist_temp | drift_pct ((I_C/I_R)/R0, -40..125 C, C0 flat) | 0.082 | 0.123 | 0.100 |
 | kdist_temp | vr_m40_v / vr_27_v / vr_125_v | 0.497 / 0.440 / 0.349 | 0.502 / 0.444 / 0.353 | 0.492 / 0.435 / 0.345 |
 | kdist_en | settle_ns (I_C/I_R to 0.05% after EN) | 8.9 | 8.8 | 8.8 |
-| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.3 / 94.3 | 94.3 / 94.3 | 87.8 / 87.8 |
+| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.2 / 94.2 | 94.3 / 94.3 | 87.6 / 87.6 |
 | kdist_rout | rout_ir_mohm / rout_ic_mohm (0..0.6 V) | 134 / 137 | 82 / 88 | 75 / 72 |
 
 Mismatch, kdist_temp at tt, 10 samples: drift_pct 0.065..0.137% (TC codes fixed), ratio_27 sigma
@@ -50,7 +52,9 @@ Mismatch, kdist_temp at tt, 10 samples: drift_pct 0.065..0.137% (TC codes fixed)
 Crossings run once (bench, corner, --at): gen_start at ss_cold --at temp=125: i_min 1.44 uA;
 gen_start at ff_hot --at vdd=1.62: 1.85 uA; gen_loop at ff_hot --at vdd=1.62: pm 87.2 / 83.6 deg,
 at ss_cold --at temp=125: 87.0 / 82.6 deg; kdist_rout at ss_cold --at temp=125: 94 / 90 MOhm, at
-ff_hot --at vdd=1.62: 59 / 52 MOhm; kdist_en at ff_hot --at vdd=1.62: 9.4 ns.
+ff_hot --at vdd=1.62: 59 / 52 MOhm; kdist_en at ff_hot --at vdd=1.62: 9.4 ns. The start-up was
+also run (scratch copies of the gen_start deck) with 10 us, 100 us and 10 ms ramps at tt, ss_cold,
+ff_hot, ss_cold at 125 C and tt at 125 C: both branches up every time.
 Passives against transistors (ss with low R) was not run: `--at` does not reach the R corner.
 
 The loop benches open each loop at its OTA by two AC current injections (gen_loop.sp says how):
@@ -116,20 +120,20 @@ the corners' best TC2 codes (3 at ss_cold, 0 at ff_hot) move their drift by 0.02
    1.62 V VCAS fell to 0.08 V and the cascodes left saturation (16 MOhm): VCAS diode now fed by
    I_T/4 (CTAT) and 0.6/20: >= 52 MOhm at every corner and crossing run.
 9. **Start-up.** (a) The operating point found the injected state: the pull-down beat the sense.
-   (b) A latch (zero current once started) was set to "started" during the 1 ms ramp by the
+   (b) A latch with a weak standard-Vt pull-up was set to "started" during the 1 ms ramp by the
    sense devices' leakage; with capacitors to set it, it released at VDD 0.65 V with VCAS high,
-   the cascodes off and no current anywhere; sensing the real branch currents (VBN, VBM) and
+   the cascodes off and no current anywhere. Sensing the real branch currents (VBN, VBM) and
    pulling VCAS down too fixed tt and the corners, but at ss, 125 C, 1.62 V the latch still
-   released early (leakage beats the capacitive setting on a slow ramp) and the CTAT branch stayed
-   off. Fix: a non-latching start-up: a 0.5/120 PMOS holds XN high until both NMOS diodes carry
-   current; MSU5-7 pull VBP, VBT, VCAS down while XN is high. It starts at every corner and
-   crossing run, but it draws 50-130 nA once started, not zero (an open item).
+   released early (leakage beat the capacitive setting on a slow ramp) and the CTAT branch stayed
+   off. (c) A non-latching version (always-on 0.5/120 pull-up) started everywhere but drew
+   50-130 nA. Fix: the latch again, with its pull-up lvt (0.45/120): at 0.6 V and 125 C it still
+   beats the sense leakage, at full supply it is far below the sense current, and it turns off
+   once started.
 
 ## Open items
 
-- Start-up draws 0.1 uA once started (target: none).
 - Standby current with EN low is the full 94 uA at tt (steering keeps the bias lines still).
 - Mismatch: one 10-sample run (above). OTA_P offset is estimated at ~1.1 mV sigma (16/4 pair,
   2/16 loads), 2.6% of I_P; chopping is later work.
 - C0(T) from the front end's c0 bench is not in the fit; R0 is taken as one res_high_po 1.41/46.5.
-- Generator 11.5 uA at ff_hot (budget 12 uA).
+- Generator 11.4 uA at ff_hot (budget 12 uA), 9.6 uA at tt.
