@@ -1,0 +1,132 @@
+* phase_timing: the phase logic's edges on transistors, with the loop's loads
+*
+* CK64 from a 1 kOhm source with 100 ps edges into sibtick_phase; PHI_DSCH, PHI_CH and PHI_CHB
+* drive sibtick_rc and sibtick_c0 (with 10/5/5 fF of wire), the other phases 60 fF each (the
+* integrator's switches), CLK_OUT a sky130_fd_sc_hd__clkbuf_4 input and 20 fF. Two copies: CK64 at
+* 64 MHz (T = 15.625 ns) and at 125 MHz (T = 8 ns, the top of the loop's range). In frame 2
+* (CK64 rises at 10 ns + n T, the edge n enters s = (n+1) mod 8) every time is taken at VDD/2:
+* ch_t, the width of PHI_CH in T (4), ch_err_ps its excess over 4 T; chb_ps, the width of the low
+* PHI_CHB less 4 T; dsch_t and int_t, the widths of PHI_DSCH and PHI_INT in T (1.5); gap_ch_t, from
+* PHI_DSCH falling to PHI_CH rising, gap_dsch_t from PHI_INT falling to PHI_DSCH rising (0.5 T
+* each); clk_duty_pct of CLK_OUT; cross_v, the voltage at which PHI_CH falling meets PHI_CHB
+* rising. glitches: crossings of 20% and 80% of VDD by all outputs in frames 1 and 2, less those of
+* clean edges (0 when no output glitches). Each figure has the suffix _64 or _125, the CK64
+* frequency in MHz.
+
+vdd vdd 0 {vdd}
+ven en_s 0 pwl(0 0 5n 0 5.1n {vdd})
+ren en_s en 1k
+rlo lo 0 1k
+rhi hi vdd 1k
+
+.subckt ph vdd en lo hi clk_out dsch xfer xferb ch chb int intb tper=15.625n
+vck ck_s 0 pulse(0 {vdd} 10n 0.1n 0.1n {tper/2 - 0.1n} {tper})
+rck ck_s ck 1k
+xph vdd 0 ck en clk_out dsch xfer xferb ch chb int intb sibtick_phase
+xbuf clk_out 0 0 vdd vdd clko sky130_fd_sc_hd__clkbuf_4
+cl0 clk_out 0 20f
+cl1 xfer 0 60f
+cl2 xferb 0 60f
+cl3 int 0 60f
+cl4 intb 0 60f
+cw1 dsch 0 10f
+cw2 ch 0 5f
+cw3 chb 0 5f
+ir vdd vr 40u
+ic vdd icn 40u
+xrc vdd 0 vr icn vc dsch ch chb sibtick_rc
+xc0 vc 0 vdd dsch lo hi lo hi hi lo lo hi lo sibtick_c0
+.ends
+
+x64  vdd en lo hi clk64 dsch64 xfer64 xferb64 ch64 chb64 int64 intb64 ph tper=15.625n
+x125 vdd en lo hi clk125 dsch125 xfer125 xferb125 ch125 chb125 int125 intb125 ph tper=8n
+
+.control
+set num_threads=1
+save v(vdd) v(clk64) v(dsch64) v(xfer64) v(xferb64) v(ch64) v(chb64) v(int64) v(intb64)
+save v(clk125) v(dsch125) v(xfer125) v(xferb125) v(ch125) v(chb125) v(int125) v(intb125)
+tran 20p 375n
+let t = time
+let nb = length(t)
+let hv = v(vdd)
+let h = hv[0]/2
+* the edges of frame 2 that are timed: signal, and time in T after 10 ns (CK64 edge n at n T)
+set sigs = ( dsch dsch ch ch chb chb int int int clk clk clk )
+let tes = vector(12)
+let tes[0] = 15
+let tes[1] = 16.5
+let tes[2] = 17
+let tes[3] = 21
+let tes[4] = 17
+let tes[5] = 21
+let tes[6] = 14.5
+let tes[7] = 21
+let tes[8] = 22.5
+let tes[9] = 16
+let tes[10] = 17
+let tes[11] = 18
+foreach f 64 125
+  if $f = 64
+    let tp = 15.625e-9
+  else
+    let tp = 8e-9
+  end
+  * glitches: crossings of 20% and 80% of VDD over frames 1 and 2 (7 T to 23 T), against clean
+  * edges (CLK_OUT 16, each phase 4)
+  let ia = mean(t lt (10e-9 + 7*tp))*nb
+  let ib = mean(t lt (10e-9 + 23*tp))*nb
+  let ng = 0
+  foreach sig clk dsch xfer xferb ch chb int intb
+    let vw = v($sig$f)[ia,ib]
+    let nn = length(vw)
+    let n20 = vw gt 0.4*h
+    let n80 = vw gt 1.6*h
+    let c20 = mean(abs(n20[1,nn-1] - n20[0,nn-2]))*(nn-1)
+    let c80 = mean(abs(n80[1,nn-1] - n80[0,nn-2]))*(nn-1)
+    let ng = ng + abs(c20 - 4) + abs(c80 - 4)
+  end
+  * CLK_OUT has 16 edges, not 4: take back what the loop counted for it
+  let vw = v(clk$f)[ia,ib]
+  let nn = length(vw)
+  let n20 = vw gt 0.4*h
+  let n80 = vw gt 1.6*h
+  let c20 = mean(abs(n20[1,nn-1] - n20[0,nn-2]))*(nn-1)
+  let c80 = mean(abs(n80[1,nn-1] - n80[0,nn-2]))*(nn-1)
+  let ng = ng - abs(c20 - 4) - abs(c80 - 4) + abs(c20 - 16) + abs(c80 - 16)
+  let glitches_$f = ng
+  * edge times at VDD/2: each edge is alone within +-T/4 of its clock edge, so the crossing
+  * follows the samples on its side of VDD/2 (interpolated)
+  let tc = vector(12)
+  foreach e 1 2 3 4 5 6 7 8 9 10 11 12
+    let te = tes[$e - 1]
+    let j1 = mean(t lt (10e-9 + (te - 0.25)*tp))*nb
+    let j2 = mean(t lt (10e-9 + (te + 0.25)*tp))*nb
+    let vw = v($sigs[$e]$f)[j1,j2]
+    if vw[0] lt h
+      let k = j1 + mean(vw lt h)*length(vw)
+    else
+      let k = j1 + mean(vw gt h)*length(vw)
+    end
+    let va = v($sigs[$e]$f)[k-1]
+    let vb = v($sigs[$e]$f)[k]
+    let tc[$e - 1] = t[k-1] + (h - va)*(t[k] - t[k-1])/(vb - va)
+  end
+  let ch_t_$f = (tc[3] - tc[2])/tp
+  let ch_err_ps_$f = 1e12*(tc[3] - tc[2] - 4*tp)
+  let chb_ps_$f = 1e12*(tc[5] - tc[4] - 4*tp)
+  let dsch_t_$f = (tc[1] - tc[0])/tp
+  let int_t_$f = (tc[8] - tc[7])/tp
+  let gap_ch_t_$f = (tc[2] - tc[1])/tp
+  let gap_dsch_t_$f = (tc[0] - tc[6])/tp
+  let clk_duty_pct_$f = 100*(tc[10] - tc[9])/(tc[11] - tc[9])
+  * PHI_CH falling meets PHI_CHB rising: the sample where their difference changes sign
+  let m1 = mean(t lt (10e-9 + 20.75*tp))*nb
+  let m2 = mean(t lt (10e-9 + 21.25*tp))*nb
+  let dd = v(ch$f)[m1,m2] - v(chb$f)[m1,m2]
+  let km = m1 + mean(dd gt 0)*length(dd)
+  let cross_v_$f = (v(ch$f)[km] + v(chb$f)[km])/2
+end
+print ch_t_64 ch_err_ps_64 chb_ps_64 dsch_t_64 int_t_64 gap_ch_t_64 gap_dsch_t_64 clk_duty_pct_64 cross_v_64 glitches_64
+print ch_t_125 ch_err_ps_125 chb_ps_125 dsch_t_125 int_t_125 gap_ch_t_125 gap_dsch_t_125 clk_duty_pct_125 cross_v_125 glitches_125
+.endc
+.end

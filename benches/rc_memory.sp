@@ -1,0 +1,64 @@
+* rc_memory: no memory of a bit cleared at high V_C (the ties of sibtick_c0)
+*
+* Three front ends on one phase generator (CK64 64 MHz through 1 kOhm): R runs at code 178 all
+* along; T and N run at code 242 (178 with bit 6 set) until mid-PHI_INT of frame 1, when bit 6 is cleared
+* with V_C high (vc_clear_v), and at 178 after that. In N, sibtick_c0's PHI_DSCH pin is held at
+* VSS, so its ties never act: bit 6's bottom plates keep the charge they had when cleared. V_C at
+* mid-PHI_INT of frames 2 to 4 is compared with R's: mem_tie_ppm (T, with the ties) and
+* mem_notie_ppm (N, without), the largest |V_C/V_C(R) - 1| in ppm.
+
+vdd vdd 0 {vdd}
+ven en_s 0 pwl(0 0 5n 0 5.1n {vdd})
+ren en_s en 1k
+vck ck_s 0 pulse(0 {vdd} 10n 0.1n 0.1n 7.7125n 15.625n)
+rck ck_s ck 1k
+xph vdd 0 ck en clk_out dsch xfer xferb ch chb int intb sibtick_phase
+cl1 clk_out 0 25f
+cl2 xfer 0 60f
+cl3 xferb 0 60f
+cl4 int 0 60f
+cl5 intb 0 60f
+
+rhi hi vdd 1k
+rlo lo 0 1k
+* bit 6 of T and N: set until 10 ns + 13.5 T (mid-PHI_INT of frame 1), then cleared
+vb6 b6_s 0 pwl(0 {vdd} 220.9n {vdd} 221n 0)
+rb6 b6_s b6 1k
+
+.subckt fe vdd dsch dsch_c0 ch chb vc b8 b7 b6 b5 b4 b3 b2 b1 b0
+ir vdd vr 40u
+ic vdd icn 40u
+cic icn 0 20f
+xrc vdd 0 vr icn vc dsch ch chb sibtick_rc
+xc0 vc 0 vdd dsch_c0 b8 b7 b6 b5 b4 b3 b2 b1 b0 sibtick_c0
+.ends
+
+* codes CODE[8] first: 178 = 0 1011 0010; 242 = 0 1111 0010 (bit 6, the third pin, from vb6)
+xr vdd dsch dsch ch chb vcr lo hi lo hi hi lo lo hi lo fe
+xt vdd dsch dsch ch chb vct lo hi b6 hi hi lo lo hi lo fe
+xn vdd dsch 0    ch chb vcn lo hi b6 hi hi lo lo hi lo fe
+
+.control
+set num_threads=1
+save v(vcr) v(vct) v(vcn)
+tran 50p 600n
+let t = time
+let nb = length(t)
+let tp = 15.625e-9
+let ic = mean(t lt 220.9e-9)*nb
+let vct = v(vct)
+let vc_clear_v = vct[ic]
+* frames 2 to 4: mid-PHI_INT at 10 ns + (8k + 5.5) T
+let mt = 0
+let mn = 0
+foreach k 2 3 4
+  let ik = mean(t lt (10e-9 + (8*$k + 5.5)*tp))*nb
+  let r = v(vcr)[ik]
+  let mt = max(mt, abs(v(vct)[ik]/r - 1))
+  let mn = max(mn, abs(v(vcn)[ik]/r - 1))
+end
+let mem_tie_ppm = 1e6*mt
+let mem_notie_ppm = 1e6*mn
+print vc_clear_v mem_tie_ppm mem_notie_ppm
+.endc
+.end

@@ -1,0 +1,102 @@
+# Synthesis of the Sibtick phase logic to sky130_fd_sc_hd, written as one SPICE subcircuit.
+# Run from the project root:  TMPDIR=/tmp yosys -c scripts/synth_phase.tcl
+# Writes build/rtl/sibtick_phase.spice: .subckt sibtick_phase VDD VSS CK64 EN CLK_OUT PHI_DSCH
+# PHI_XFER PHI_XFERB PHI_CH PHI_CHB PHI_INT PHI_INTB, whose instances use the kit's cells with the
+# port order of their SPICE subcircuits and power pins on VDD/VSS. The kit's cell netlists are not
+# copied: the simulator is given them by name.
+
+yosys -import
+
+set kit  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+set lib  $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set kspc $kit/spice/sky130_fd_sc_hd.spice
+set top  sibtick_phase
+set out  build/rtl/$top.spice
+# Power-gating, delay and probe cells are not logic for this block.
+set dont_use {*lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *inv_16}
+
+file mkdir build/rtl
+
+read_liberty -lib $lib
+# read_verilog keeps the port order of the source (VDD VSS CK64 EN ...).
+read_verilog -sv -DUSE_POWER_PINS rtl/$top.sv
+hierarchy -check -top $top
+synth -top $top -flatten
+set du {}
+foreach p $dont_use { lappend du -dont_use $p }
+dfflibmap -liberty $lib {*}$du
+abc -liberty $lib {*}$du
+splitnets -ports
+opt_clean -purge
+
+# The text that a yosys command prints, quietly.
+proc ys_text {args} {
+    set tmp build/rtl/ys_text.txt
+    yosys tee -q -o $tmp {*}$args
+    set f [open $tmp]; set t [read $f]; close $f
+    file delete $tmp
+    return $t
+}
+
+# Port order of every cell, from the kit's SPICE subcircuit lines.
+set f [open $kspc]; set ktxt [read $f]; close $f
+set kports [dict create]
+foreach {- name ports} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $ktxt] {
+    dict set kports $name [string trim $ports]
+}
+
+# Output drivers, by their loads: the integrator's switches load PHI_XFER, PHI_XFERB, PHI_INT and
+# PHI_INTB with ~60 fF each, CLK_OUT has a clkbuf_4 input and 20 fF: strength 2 (edges near
+# 150 ps). PHI_DSCH drives an inverter in sibtick_rc and the 35 ties of sibtick_c0 (~40 fF with
+# wire), PHI_CH and PHI_CHB one steering switch each (~12 fF): strength 1 keeps their edges near
+# 100 ps, and PHI_CH and PHI_CHB on equal cells with equal loads (the charge window opens on one
+# and closes on the other). Each driver is its own cell; larger strengths only cost simulation
+# time (the kit draws them as more transistors).
+set drive {CLK_OUT 2 PHI_DSCH 1 PHI_XFER 2 PHI_XFERB 2 PHI_CH 1 PHI_CHB 1 PHI_INT 2 PHI_INTB 2}
+yosys cd $top
+# Two ports of one function (PHI_DSCH, PHI_XFER) would share a net: give the second a buffer.
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
+foreach {p n} $drive {
+    set drv [list o:$p %ci1 c:* %i]
+    set types [regexp -all -inline -line {^\s*cell\s+\\(\S+)\s} [ys_text dump {*}$drv]]
+    if {[llength $types] != 2} { error "$p: expected one driving cell, found: $types" }
+    set ty [lindex $types 1]
+    regsub {_[0-9]+$} $ty _$n tyn
+    if {![dict exists $kports $tyn]} { error "$p: the kit has no $tyn for $ty" }
+    if {$tyn ne $ty} { chtype -set $tyn {*}$drv }
+}
+yosys cd
+
+# Swap the Liberty views for stubs in the kit's SPICE port order, with the power pins, and tie
+# those to VDD/VSS (n-well and p-substrate bias with them).
+set used {}
+foreach {- ty} [regexp -all -inline -line {^\s*cell\s+\\(sky130_fd_sc_hd__\S+)\s} [ys_text dump]] {
+    lappend used $ty
+}
+set stubs ""
+foreach ty [lsort -unique $used] {
+    set ports [dict get $kports $ty]
+    append stubs "(* blackbox *) module $ty ([join $ports {, }]);\n  inout [join $ports {, }];\nendmodule\n"
+}
+set f [open build/rtl/${top}_stubs.v w]; puts -nonewline $f $stubs; close $f
+yosys cd
+read_verilog -lib -overwrite build/rtl/${top}_stubs.v
+file delete build/rtl/${top}_stubs.v
+yosys cd $top
+foreach c [split [string trim [ys_text select -list c:*]] \n] {
+    set c [lindex [split $c /] end]
+    foreach pin {VPWR VPB} { connect -port $c $pin VDD }
+    foreach pin {VGND VNB} { connect -port $c $pin VSS }
+}
+yosys cd
+
+# Every net needs one name: an alias left between two named wires would need a jumper element.
+# write_spice leaves the top module unwrapped: take the top mark off so that it writes a .subckt.
+setattr -mod -unset top $top
+ys_text write_spice -neg VSS -pos VDD $out
+set f [open $out]; set net [read $f]; close $f
+if {[regexp -line {^V\S*\s} $net]} { error "$out: a jumper source is left in the netlist" }
+if {![regexp -nocase -line "^\\.subckt $top VDD VSS CK64 EN CLK_OUT PHI_DSCH PHI_XFER PHI_XFERB PHI_CH PHI_CHB PHI_INT PHI_INTB\$" $net]} {
+    error "$out: .subckt $top has not the expected ports"
+}
+tee -o build/rtl/${top}_stat.txt stat

@@ -1,0 +1,18 @@
+# Icarus run of the phase logic's self-checking bench (tests/phase_tb.sv): every output against
+# the frame table in both half periods, through an asynchronous reset mid-frame. The bench exits
+# non-zero on any miss; exec turns that into a failed test.
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file mkdir $work
+
+test phase-rtl-1 {sibtick_phase RTL meets the frame table in Icarus} -body {
+    set vvp [file join $work phase_tb.vvp]
+    exec iverilog -g2012 -o $vvp [file join $root tests phase_tb.sv] \
+        [file join $root rtl sibtick_phase.sv]
+    exec vvp -n $vvp
+} -match glob -result {PASS: * checks*}
+
+cleanupTests
