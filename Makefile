@@ -3,7 +3,7 @@
 # configuration in signoff/.
 
 SHELL      := bash
-PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 ANALOG     := sibtick_gen sibtick_kdist sibtick_rc sibtick_c0 sibtick_int sibtick_v2i sibtick_vco
 NETLISTS   := $(ANALOG:%=build/xschem/%.spice)

@@ -11,7 +11,7 @@ save v(clk_out) v(xcore.phi_ch) v(xcore.phi_int) v(xcore.vc) v(xcore.vr) v(xcore
 alterparam code = 0
 alterparam code2 = 0
 reset
-tran 1n 4.1u
+tran 0.1n 4.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
 let int = v(xcore.phi_int)
@@ -25,7 +25,7 @@ destroy all
 alterparam code = 511
 alterparam code2 = 511
 reset
-tran 1n 4.1u
+tran 0.1n 4.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
 let int = v(xcore.phi_int)

@@ -8,7 +8,7 @@
 
 .control
 save v(clk_out) v(xcore.phi_ch) v(xcore.phi_int) v(xcore.vc) v(xcore.vr) v(xcore.vctrl) v(en) v(vdd) i(vsup)
-tran 1n 4.1u
+tran 0.1n 4.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
 let int = v(xcore.phi_int)

@@ -1,11 +1,13 @@
 * rc_memory: no memory of a bit cleared at high V_C (the ties of sibtick_c0)
 *
-* Three front ends on one phase generator (CK64 64 MHz through 1 kOhm): R runs at code 178 all
-* along; T and N run at code 242 (178 with bit 6 set) until mid-PHI_INT of frame 1, when bit 6 is cleared
-* with V_C high (vc_clear_v), and at 178 after that. In N, sibtick_c0's PHI_DSCH pin is held at
-* VSS, so its ties never act: bit 6's bottom plates keep the charge they had when cleared. V_C at
-* mid-PHI_INT of frames 2 to 4 is compared with R's: mem_tie_ppm (T, with the ties) and
-* mem_notie_ppm (N, without), the largest |V_C/V_C(R) - 1| in ppm.
+* Two front ends on one phase generator (CK64 64 MHz through 1 kOhm): R runs at code 178 all
+* along; T runs at code 242 (178 with bit 6 set) until mid-PHI_INT of frame 1, when bit 6's pin is
+* cleared with V_C high (vc_clear_v), and at 178 after that. sibtick_c0 takes the code in at the
+* next PHI_DSCH, whose start finds V_C still high: bit 6's switch opens while its plates hold the
+* charge of V_C, and only the ties take it away. V_C at mid-PHI_INT of frames 2 to 4 is compared
+* with R's: mem_tie_ppm, the largest |V_C/V_C(R) - 1| in ppm. (Before the code gate, a third copy
+* with the ties held off showed 1809-3757 ppm; the ties can no longer be held off from the bench
+* alone, since PHI_DSCH also opens the code gate.)
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -36,11 +38,10 @@ xc0 vc 0 vdd dsch_c0 b8 b7 b6 b5 b4 b3 b2 b1 b0 sibtick_c0
 * codes CODE[8] first: 178 = 0 1011 0010; 242 = 0 1111 0010 (bit 6, the third pin, from vb6)
 xr vdd dsch dsch ch chb vcr lo hi lo hi hi lo lo hi lo fe
 xt vdd dsch dsch ch chb vct lo hi b6 hi hi lo lo hi lo fe
-xn vdd dsch 0    ch chb vcn lo hi b6 hi hi lo lo hi lo fe
 
 .control
 set num_threads=1
-save v(vcr) v(vct) v(vcn)
+save v(vcr) v(vct)
 tran 50p 600n
 let t = time
 let nb = length(t)
@@ -50,15 +51,12 @@ let vct = v(vct)
 let vc_clear_v = vct[ic]
 * frames 2 to 4: mid-PHI_INT at 10 ns + (8k + 5.5) T
 let mt = 0
-let mn = 0
 foreach k 2 3 4
   let ik = mean(t lt (10e-9 + (8*$k + 5.5)*tp))*nb
   let r = v(vcr)[ik]
   let mt = max(mt, abs(v(vct)[ik]/r - 1))
-  let mn = max(mn, abs(v(vcn)[ik]/r - 1))
 end
 let mem_tie_ppm = 1e6*mt
-let mem_notie_ppm = 1e6*mn
-print vc_clear_v mem_tie_ppm mem_notie_ppm
+print vc_clear_v mem_tie_ppm
 .endc
 .end

@@ -1,6 +1,6 @@
 * step - stability of the frequency-locked loop: C0 code steps 2.0 us after EN (t = 2.1 us)
 *
-* Two whole-loop runs: typical -> typical + 32 (178 -> 210) and 448 -> 480, the highest loop
+* Two whole-loop runs: typical -> typical + 32 (177 -> 209) and 448 -> 480, the highest loop
 * gain. scripts/freq.tcl prints overshoot_pct of the per-frame frequency against the mean of the
 * last 4 frames, as % of the step, one value a run, each with its proof of lock at the end.
 
@@ -9,10 +9,10 @@
 
 .control
 save v(clk_out) v(xcore.phi_ch) v(xcore.phi_int) v(xcore.vc) v(xcore.vr) v(xcore.vctrl) v(en) v(vdd)
-alterparam code = 178
-alterparam code2 = 210
+alterparam code = 177
+alterparam code2 = 209
 reset
-tran 1n 4.1u
+tran 0.1n 4.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
 let int = v(xcore.phi_int)
@@ -26,7 +26,7 @@ destroy all
 alterparam code = 448
 alterparam code2 = 480
 reset
-tran 1n 4.1u
+tran 0.1n 4.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
 let int = v(xcore.phi_int)
