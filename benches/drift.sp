@@ -24,9 +24,9 @@ if ctrim > 511
   let ctrim = 511
 end
 echo "drift: the 32 MHz code of this corner is $&ctrim"
-destroy all
 alterparam code = $&ctrim
 alterparam code2 = $&ctrim
+destroy all
 reset
 foreach t -40 0 27 85 125
   option temp = $t

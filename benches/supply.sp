@@ -25,9 +25,9 @@ if ctrim > 511
   let ctrim = 511
 end
 echo "supply: the 32 MHz code of this corner is $&ctrim"
-destroy all
 alterparam code = $&ctrim
 alterparam code2 = $&ctrim
+destroy all
 foreach v 1.62 1.80 1.98
   alterparam vdd = $v
   reset
