@@ -9,12 +9,13 @@
 
 .include ../spice/sibtick_core.spice
 
-* The whole loop is judged frame by frame to 0.05%: at ngspice's default reltol of 1e-3 the
-* frame-to-frame numerical noise of the ring and of V_C (reltol x 0.45 V = 0.45 mV) reaches
-* +-0.1 to 0.5%, and steps of 0.4 ns across CK64 edges mis-clock the flip-flops. These decks run
-* at reltol 1e-4 with steps of at most 0.1 ns (tran 0.1n): spread of 8 frames at lock 0.025% at
-* tt (runs recorded in docs/design-notes.md).
-.option reltol=1e-4
+* The whole loop is judged frame by frame to 0.05%. At ngspice's defaults (trapezoidal, reltol
+* 1e-3) steps of 0.4 ns across CK64 edges mis-clock the flip-flops and the frame-to-frame numerical
+* noise reaches +-0.5%; at reltol 1e-4 with 0.1 ns steps the trapezoidal rule still spread 8 frames
+* at lock by up to 0.07%. Gear integration at reltol 1e-4 with steps of at most 0.1 ns (tran 0.1n
+* in the decks) halves that noise (sigma 0.005% a frame at tt). Runs recorded in
+* docs/design-notes.md.
+.option reltol=1e-4 method=gear
 
 .func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}
 .param code = 177 code2 = code tcode = 1 tc1 = 15 tc2 = 4 ten = 100n

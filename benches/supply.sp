@@ -1,6 +1,6 @@
 * supply - locked frequency at 1.62 and 1.98 V against 1.80 V, at one code
 *
-* The code is the one a calibrated part of this process corner holds: a first run of 2 us at
+* The code is the one a calibrated part of this process corner holds: a first run of 2.2 us at
 * 1.80 V with the typical code (177) measures f over its last 16 cycles, and the code that gives
 * 32 MHz follows from C0's law C(code) = du*(kc0 + code) (kc0 = C(0)/du from the c0 bench). That
 * code is then held over the three supplies; the pins follow the supply (every level in the
@@ -13,7 +13,7 @@
 save v(clk_out) v(xcore.phi_ch) v(xcore.phi_int) v(xcore.vc) v(xcore.vr) v(xcore.vctrl) v(en) v(vdd)
 alterparam vdd = 1.8
 reset
-tran 0.1n 2.1u
+tran 0.1n 2.3u
 meas tran t16 trig v(clk_out) val=0.9 td=1.5u rise=1 targ v(clk_out) val=0.9 td=1.5u rise=17
 * kc0 = C(0) over the net step of one code, from the c0 bench at tt
 let kc0 = 507
