@@ -2,16 +2,20 @@
 *
 * CK64 from a 1 kOhm source with 100 ps edges into sibtick_phase; PHI_DSCH, PHI_CH and PHI_CHB
 * drive sibtick_rc and sibtick_c0 (with 10/5/5 fF of wire), the other phases 60 fF each (the
-* integrator's switches), CLK_OUT a sky130_fd_sc_hd__clkbuf_4 input and 20 fF. Two copies: CK64 at
-* 64 MHz (T = 15.625 ns) and at 125 MHz (T = 8 ns, the top of the loop's range). In frame 2
-* (CK64 rises at 10 ns + n T, the edge n enters s = (n+1) mod 8) every time is taken at VDD/2:
-* ch_t, the width of PHI_CH in T (4), ch_err_ps its excess over 4 T; chb_ps, the width of the low
-* PHI_CHB less 4 T; dsch_t and int_t, the widths of PHI_DSCH and PHI_INT in T (1.5); gap_ch_t, from
-* PHI_DSCH falling to PHI_CH rising, gap_dsch_t from PHI_INT falling to PHI_DSCH rising (0.5 T
-* each); clk_duty_pct of CLK_OUT; cross_v, the voltage at which PHI_CH falling meets PHI_CHB
-* rising. glitches: crossings of 20% and 80% of VDD by all outputs in frames 1 and 2, less those of
-* clean edges (0 when no output glitches). Each figure has the suffix _64 or _125, the CK64
-* frequency in MHz.
+* integrator's switches, 1-2 fF of gate charge a phase, with a wire allowance kept from the first
+* cut), CLK_OUT a sky130_fd_sc_hd__clkbuf_4 input and 20 fF. Two copies: CK64 at 64 MHz
+* (T = 15.625 ns) and at 125 MHz (T = 8 ns, the top of the loop's range). A third copy takes CK64
+* at 125 MHz with 0.5 ns edges (the VCO's output inverter gives 0.3 ns in the loop), its rc and c0
+* loads as capacitors (40 fF on PHI_DSCH, 12 fF on PHI_CH and PHI_CHB): the latches of the phase
+* logic must keep their order on a slow clock edge. In frame 2 (CK64 rises at 10 ns + n T, the
+* edge n enters s = (n+1) mod 8) every time is taken at VDD/2: ch_t, the width of PHI_CH in T (4),
+* ch_err_ps its excess over 4 T; chb_ps, the width of the low PHI_CHB less 4 T; dsch_t and int_t,
+* the widths of PHI_DSCH and PHI_INT in T (1.5); gap_ch_t, from PHI_DSCH falling to PHI_CH rising,
+* gap_dsch_t from PHI_INT falling to PHI_DSCH rising (0.5 T each); clk_duty_pct of CLK_OUT;
+* cross_v, the voltage at which PHI_CH falling meets PHI_CHB rising (interpolated between the
+* samples around the crossing). glitches: crossings of 20% and 80% of VDD by all outputs in frames
+* 1 and 2, less those of clean edges (0 when no output glitches). Each figure has the suffix _64,
+* _125 or _125s (the copy with slow edges), the CK64 frequency in MHz.
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -38,13 +42,31 @@ xrc vdd 0 vr icn vc dsch ch chb sibtick_rc
 xc0 vc 0 vdd dsch lo hi lo hi hi lo lo hi lo sibtick_c0
 .ends
 
+* the phase logic alone, CK64 with slow edges, lumped loads
+.subckt pl vdd en clk_out dsch xfer xferb ch chb int intb tper=8n tedge=0.5n
+vck ck_s 0 pulse(0 {vdd} 10n {tedge} {tedge} {tper/2 - tedge} {tper})
+rck ck_s ck 1k
+xph vdd 0 ck en clk_out dsch xfer xferb ch chb int intb sibtick_phase
+xbuf clk_out 0 0 vdd vdd clko sky130_fd_sc_hd__clkbuf_4
+cl0 clk_out 0 20f
+cl1 xfer 0 60f
+cl2 xferb 0 60f
+cl3 int 0 60f
+cl4 intb 0 60f
+cl5 dsch 0 40f
+cl6 ch 0 12f
+cl7 chb 0 12f
+.ends
+
 x64  vdd en lo hi clk64 dsch64 xfer64 xferb64 ch64 chb64 int64 intb64 ph tper=15.625n
 x125 vdd en lo hi clk125 dsch125 xfer125 xferb125 ch125 chb125 int125 intb125 ph tper=8n
+x125s vdd en clk125s dsch125s xfer125s xferb125s ch125s chb125s int125s intb125s pl
 
 .control
 set num_threads=1
 save v(vdd) v(clk64) v(dsch64) v(xfer64) v(xferb64) v(ch64) v(chb64) v(int64) v(intb64)
 save v(clk125) v(dsch125) v(xfer125) v(xferb125) v(ch125) v(chb125) v(int125) v(intb125)
+save v(clk125s) v(dsch125s) v(xfer125s) v(xferb125s) v(ch125s) v(chb125s) v(int125s) v(intb125s)
 tran 20p 375n
 let t = time
 let nb = length(t)
@@ -65,7 +87,7 @@ let tes[8] = 22.5
 let tes[9] = 16
 let tes[10] = 17
 let tes[11] = 18
-foreach f 64 125
+foreach f 64 125 125s
   if $f = 64
     let tp = 15.625e-9
   else
@@ -124,9 +146,12 @@ foreach f 64 125
   let m2 = mean(t lt (10e-9 + 21.25*tp))*nb
   let dd = v(ch$f)[m1,m2] - v(chb$f)[m1,m2]
   let km = m1 + mean(dd gt 0)*length(dd)
-  let cross_v_$f = (v(ch$f)[km] + v(chb$f)[km])/2
+  let da = v(ch$f)[km-1] - v(chb$f)[km-1]
+  let db = v(ch$f)[km] - v(chb$f)[km]
+  let cross_v_$f = v(ch$f)[km-1] + (v(ch$f)[km] - v(ch$f)[km-1])*da/(da - db)
 end
 print ch_t_64 ch_err_ps_64 chb_ps_64 dsch_t_64 int_t_64 gap_ch_t_64 gap_dsch_t_64 clk_duty_pct_64 cross_v_64 glitches_64
 print ch_t_125 ch_err_ps_125 chb_ps_125 dsch_t_125 int_t_125 gap_ch_t_125 gap_dsch_t_125 clk_duty_pct_125 cross_v_125 glitches_125
+print ch_t_125s ch_err_ps_125s chb_ps_125s dsch_t_125s int_t_125s gap_ch_t_125s gap_dsch_t_125s clk_duty_pct_125s cross_v_125s glitches_125s
 .endc
 .end

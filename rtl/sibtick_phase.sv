@@ -1,29 +1,64 @@
 // sibtick_phase: frame counter, divide-by-2 and switch phases of the Sibtick front end.
 //
 // A frame is 8 CK64 periods T, states s = 0..7 on rising CK64 edges, reset to s = 0 while EN is
-// low. The 3-bit state is s = 2*G(u) + b0: b0 is the binary LSB (it toggles on every edge and is
-// CLK_OUT, CK64/2 at 50% duty) and u[1:0] a 2-bit Gray counter that steps on the edges where b0
-// falls (G: 00, 01, 11, 10 for u = 0, 1, 2, 3). All 8 codes are states of the cycle, so any state
-// reaches a legal one within a frame; and u changes one bit at a time, so every phase decoded
-// from u alone is free of glitches.
+// low. The state is s = 2*G(u) + b0: b0 is the binary LSB (it toggles on every rising edge and is
+// CLK_OUT, CK64/2 at 50% duty) and u = {u1, u0} a 2-bit Gray (Johnson) count, G: 00, 01, 11, 10,
+// that steps on the rising edges that leave an odd state. All 8 codes of (b0, u1, u0) lie on the
+// cycle, so any state reaches a legal one within a frame.
 //
 //   s          0   1   2   3   4   5   6   7
-//   u          00  00  01  01  11  11  10  10
+//   u1 u0      00  00  01  01  11  11  10  10
 //   PHI_DSCH   ####|##                           start of s0 .. falling CK64 edge in s1 (1.5 T)
 //   PHI_XFER   ####|##                           same timing as PHI_DSCH
-//   PHI_CH             ####|###|###|###          s2..s5: a flip-flop equal to u[0] (4 T)
+//   PHI_CH             ####|###|###|###          s2..s5 (4 T): u0
 //   PHI_INT                            ####|##   start of s6 .. falling CK64 edge in s7 (1.5 T)
 //   CLK_OUT    ..##..##..##..##..##..##..##..##  b0
 //
-// PHI_DSCH = (u == 00) and not f1, PHI_INT = (u == 10) and not f7, where f1 (f7) is s == 1
-// (s == 7) taken on the falling CK64 edge: each gate sees one input change at a time, the other
-// inputs holding its output, so no phase glitches.
+// The next Gray value is taken by two master latches, open while CK64 is low in an odd state:
+// their gate gm = !CK64 & b0 (b0 is steady while CK64 is low) is the only logic on the count, in
+// place of a multiplexer per bit. m0 <= !u1 and m1 <= u0; each holds its value through the next
+// state. u0 is then clocked from m0 into a flip-flop on the rising edge (it is PHI_CH, below), u1
+// from m1 into a slave latch open while CK64 is high. A master is thus u advanced by half a
+// period: m0 rises at the falling edge in s1 and falls at the one in s5, m1 rises in s3 and falls
+// in s7, the half-period ends of PHI_DSCH and PHI_INT. The decodes use them in place of the two
+// falling-edge flip-flops of a plain design:
 //
-// PHI_CH and PHI_CHB come from two flip-flops of the same cell, on the same edge, with equal
-// loads: the charge window opens on a rising PHI_CH and closes, make-before-break, on a rising
-// PHI_CHB through matched paths. Both are low while EN is low (the charge current is off then).
-// While EN is low the other phases are those of state 0: PHI_DSCH and PHI_XFER high, so C0 starts
-// the first frame discharged.
+//   PHI_DSCH = !m1 & !m0 & !gm   the masters change only while gm is high, which holds this
+//                                decode low then: it rises as gm falls at the rising edge into
+//                                s0 and falls as gm rises at the falling edge in s1, one gate
+//                                after CK64 each; m0, opening in that half period, holds it low
+//   PHI_INT  =  m1 & !u0         rises as u0 falls at the rising edge into s6, falls as m1
+//                                falls at the falling edge in s7
+//
+// No decode input changes at the same time as another (masters move on falling edges and only
+// while gm holds PHI_DSCH low; u0 moves on rising edges), so neither phase can glitch. The
+// master-slave order at the clock edges needs no skew control: gm falls when rising CK64 passes
+// the NMOS threshold of its NOR gate, before CK64 reaches the switching point of the clock
+// inverters of u1's latch and the flip-flops, and rises only after falling CK64 has passed the
+// NOR's series-PMOS threshold, after u1's latch has closed; a slow CK64 edge only widens that
+// order (benches/phase_timing.sp runs a copy with 0.5 ns edges).
+//
+// PHI_CH and PHI_CHB are two dfrtp_1 on the same edge with D = m0 and !m0, settled half a period
+// before it: the charge window opens on a rising PHI_CH and closes on a rising PHI_CHB through
+// equal cells. Latches were tried there: their output rises 130 ps slower than it falls and the
+// steering crossed at 0.3 V, both switches open. PHI_CHB carries its steering switch alone;
+// PHI_CH also carries m1's D and the PHI_INT decode (~3 fF), so at the end of the window PHI_CHB
+// crosses mid-supply 14-17 ps before PHI_CH falls through it (tt, ff_hot; 3 ps after at ss_cold),
+// the make-before-break order that sibtick_rc needs there, as in the first cut: with the decode
+// load on PHI_CHB instead, the window that C0 sees lost 9 ps at tt and 11 ps at ff_hot. Both are
+// reset, so both steering switches are open while EN is low (the charge current is off then)
+// with no gate on either path. While EN is low every latch and flip-flop is reset: PHI_DSCH and
+// PHI_XFER high (C0 starts the first frame discharged), PHI_INT and CLK_OUT low.
+//
+// Kit cells are instantiated where synthesis cannot be told the structure:
+// - gm, the masters' gate, is a clock gate: one nor2 of CK64 and !b0 with the threshold order
+//   argued above (synthesis picks a nor2b with its own inverter on b0, or moves the logic);
+// - the decodes and the output stage. Synthesis would make PHI_DSCH and PHI_XFER one net (equal
+//   functions), build the complements from and/or gates of two stages and load PHI_CHB at will.
+//   Here each phase has its own driver, at strength 1: each switch phase of the integrator drives
+//   two switch gates (1-2 fF) and its wire; PHI_DSCH 39 fF of gates in sibtick_rc and sibtick_c0
+//   and its wire (inv_1: 0.8 ns rise, 0.3 ns fall at tt, 10-90%, where the first cut's clkinv_1
+//   gave 0.5 and 0.55 ns; the fall ends the discharge and leads to PHI_CH).
 
 module sibtick_phase (
 `ifdef USE_POWER_PINS
@@ -42,49 +77,59 @@ module sibtick_phase (
     output wire PHI_INTB
 );
 
-    logic       b0;     // state LSB, CLK_OUT
-    logic [1:0] u;      // Gray-coded upper state bits
-    logic       ch;     // charge window, equal to u[0]
-    logic       chb;    // its complement, on a matched flip-flop
-    logic       f1;     // s == 1 on the falling edge: mid s1 .. mid s2
-    logic       f7;     // s == 7 on the falling edge: mid s7 .. mid s0
+    logic b0;           // state LSB, CLK_OUT
+    logic m0, m1;       // masters: u advanced by half a period
+    logic u1;           // slave of m1
+    logic ch, chb;      // u0 and its complement, on matched flip-flops
+    wire  b0n = !b0;
+    wire  gm;           // masters' gate: CK64 low in an odd state
+    wire  dsch_n;       // PHI_DSCH decoded, before the drivers
+    wire  xb;           // its complement, driving PHI_DSCH and PHI_XFER
 
-    // next Gray count, taken when b0 is 1 (s odd, the next state starts a new u)
-    wire [1:0] u_next = b0 ? {u[0], !u[1]} : u;
-
-    always_ff @(posedge CK64 or negedge EN) begin
+    always_ff @(posedge CK64 or negedge EN)
         if (!EN) begin
             b0  <= 1'b0;
-            u   <= 2'b00;
             ch  <= 1'b0;
             chb <= 1'b0;
         end else begin
-            b0  <= !b0;
-            u   <= u_next;
-            // ch equals u[0] on a flip-flop of its own, so that PHI_CH and PHI_CHB carry no load
-            // but their own; written as a toggle so that synthesis does not share it with u[0]
-            ch  <= ch ^ (b0 & (ch ^ !u[1]));
-            chb <= !(u[0] ^ (b0 & (u[0] ^ !u[1])));
+            b0  <= b0n;
+            ch  <= m0;
+            chb <= !m0;
         end
-    end
 
-    always_ff @(negedge CK64 or negedge EN) begin
+    sky130_fd_sc_hd__nor2_1 i_gm (.A(CK64), .B(b0n), .Y(gm));
+
+    always_latch
         if (!EN) begin
-            f1 <= 1'b0;
-            f7 <= 1'b0;
-        end else begin
-            f1 <= (u == 2'b00) && b0;
-            f7 <= (u == 2'b10) && b0;
+            m0 <= 1'b0;
+            m1 <= 1'b0;
+        end else if (gm) begin
+            m0 <= !u1;
+            m1 <= ch;
         end
-    end
 
-    assign CLK_OUT   = b0;
-    assign PHI_CH    = ch;
-    assign PHI_CHB   = chb;
-    assign PHI_DSCH  = (u == 2'b00) && !f1;
-    assign PHI_XFER  = (u == 2'b00) && !f1;
-    assign PHI_XFERB = !((u == 2'b00) && !f1);
-    assign PHI_INT   = (u == 2'b10) && !f7;
-    assign PHI_INTB  = !((u == 2'b10) && !f7);
+    always_latch
+        if (!EN)       u1 <= 1'b0;
+        else if (CK64) u1 <= m1;
+
+    assign CLK_OUT = b0;
+    assign PHI_CH  = ch;
+    assign PHI_CHB = chb;
+
+    // PHI_DSCH = !m1 & !m0 & !gm. The masters change only while gm is high, which holds the
+    // decode low then: PHI_DSCH rises as gm falls at the rising edge into s0 and falls as gm
+    // rises at the falling edge in s1, one gate after CK64 each; m0, open in that same half
+    // period, holds it low from there on. PHI_XFERB from the decode; PHI_DSCH and PHI_XFER from a
+    // lightly loaded copy of it, xb, so that the end of the discharge does not wait for the
+    // integrator's load on PHI_XFERB.
+    sky130_fd_sc_hd__nor3_1   i_dsch  (.A(m1), .B(m0), .C(gm), .Y(dsch_n));
+    sky130_fd_sc_hd__inv_1    i_xferb (.A(dsch_n), .Y(PHI_XFERB));
+    sky130_fd_sc_hd__inv_1    i_xb    (.A(dsch_n), .Y(xb));
+    sky130_fd_sc_hd__inv_1    i_dschd (.A(xb), .Y(PHI_DSCH));
+    sky130_fd_sc_hd__inv_1    i_xfer  (.A(xb), .Y(PHI_XFER));
+
+    // PHI_INT = m1 & !u0, u0 taken from PHI_CH; PHI_INTB one inverter after.
+    sky130_fd_sc_hd__and2b_1  i_int   (.A_N(ch), .B(m1), .X(PHI_INT));
+    sky130_fd_sc_hd__inv_1    i_intb  (.A(PHI_INT), .Y(PHI_INTB));
 
 endmodule

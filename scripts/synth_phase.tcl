@@ -12,8 +12,9 @@ set lib  $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set kspc $kit/spice/sky130_fd_sc_hd.spice
 set top  sibtick_phase
 set out  build/rtl/$top.spice
-# Power-gating, delay and probe cells are not logic for this block.
-set dont_use {*lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *inv_16}
+# Power-gating, delay and probe cells are not logic for this block; clkinv cells (three devices
+# where inv_1 has two) only add simulation cost.
+set dont_use {*lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *inv_16 *clkinv*}
 
 file mkdir build/rtl
 
@@ -21,6 +22,8 @@ read_liberty -lib $lib
 # read_verilog keeps the port order of the source (VDD VSS CK64 EN ...).
 read_verilog -sv -DUSE_POWER_PINS rtl/$top.sv
 hierarchy -check -top $top
+# synth warns of the three latches that it infers: they are the design (two masters open while
+# CK64 is low in an odd state, u1's latch open while CK64 is high; see the RTL).
 synth -top $top -flatten
 set du {}
 foreach p $dont_use { lappend du -dont_use $p }
@@ -45,16 +48,20 @@ foreach {- name ports} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $k
     dict set kports $name [string trim $ports]
 }
 
-# Output drivers, by their loads: the integrator's switches load PHI_XFER, PHI_XFERB, PHI_INT and
-# PHI_INTB with ~60 fF each, CLK_OUT has a clkbuf_4 input and 20 fF: strength 2 (edges near
-# 150 ps). PHI_DSCH drives an inverter in sibtick_rc and the 35 ties of sibtick_c0 (~40 fF with
-# wire), PHI_CH and PHI_CHB one steering switch each (~12 fF): strength 1 keeps their edges near
-# 100 ps, and PHI_CH and PHI_CHB on equal cells with equal loads (the charge window opens on one
-# and closes on the other). Each driver is its own cell; larger strengths only cost simulation
-# time (the kit draws them as more transistors).
-set drive {CLK_OUT 2 PHI_DSCH 1 PHI_XFER 2 PHI_XFERB 2 PHI_CH 1 PHI_CHB 1 PHI_INT 2 PHI_INTB 2}
+# Output drivers, by their loads. Each switch phase of the integrator drives two switch gates of
+# sibtick_int (0.84/0.15 NMOS or 0.84/0.35 PMOS: 1-2 fF of gate charge a phase) and ~10 fF of
+# wire: strength 1 (benches/phase_timing.sp still loads them with 60 fF: PHI_INT rises in 0.96 ns
+# and falls in 0.38 ns at tt, 10-90%). PHI_DSCH drives gates in sibtick_rc and the ties of
+# sibtick_c0 (39 fF) and its wire: an inv_1. PHI_CH and PHI_CHB drive one steering switch each
+# (~12 fF): strength 1, on equal cells (the charge window opens on one and closes on the other;
+# the RTL sets which logic each of them loads). CLK_OUT has a clkbuf_4 input, 20 fF and its
+# wire: strength 2 for its duty. Each driver is its own cell; larger strengths only cost
+# simulation time (the kit draws them as more transistors). The table sets the strength of each
+# port's driver cell.
+set drive {CLK_OUT 2 PHI_DSCH 1 PHI_XFER 1 PHI_XFERB 1 PHI_CH 1 PHI_CHB 1 PHI_INT 1 PHI_INTB 1}
 yosys cd $top
-# Two ports of one function (PHI_DSCH, PHI_XFER) would share a net: give the second a buffer.
+# Two ports of one function would share a net: give the second a buffer (none in this RTL, which
+# gives each port its own driver).
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
 foreach {p n} $drive {
     set drv [list o:$p %ci1 c:* %i]

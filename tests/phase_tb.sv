@@ -1,11 +1,17 @@
-// Self-checking Icarus bench of rtl/sibtick_phase.sv.
+// Self-checking Icarus bench of rtl/sibtick_phase.sv (with the kit's functional cell models for
+// the cells that it instantiates).
 // Samples every output in the middle of each CK64 half period and compares it with the frame
 // table, kept here from its own state counter: state s advances on rising CK64 edges from 0
 // after EN rises; PHI_CH is high for s = 2..5, PHI_INT from s = 6 to mid s = 7, PHI_DSCH and
 // PHI_XFER from s = 0 to mid s = 1, CLK_OUT = s odd, complements inverted; while EN is low, the
-// outputs of state 0 with PHI_CHB low.
-// EN is dropped once mid-frame to check the asynchronous reset. Any miss, or an unknown output
-// after reset, ends the run with a non-zero exit status.
+// outputs of state 0 with PHI_CHB low (both steering switches open); after EN rises and before
+// the first rising edge, the flip-flops hold their reset values.
+// EN is dropped three times mid-frame to check the asynchronous reset; it rises twice while CK64
+// is low and twice while it is high (once after a 3 ns drop within one half period). Then, eight
+// times, every storage element of the design (b0, ch, chb, m0, m1, u1) is overwritten with random
+// values at a random instant: one frame later the outputs must follow the table again from the
+// state held in b0, u1 and ch (any state reaches a legal one within a frame), checked for two
+// frames. Any miss, or an unknown output after reset, ends the run with a non-zero exit status.
 `timescale 1ns/1ps
 module phase_tb;
     logic ck = 1'b0, en;                // EN unknown until the supply is up
@@ -13,6 +19,7 @@ module phase_tb;
     int   errors = 0, checks = 0;
     int   s_ref = 0;                  // reference state
     bit   run = 1'b0;                 // reference counter running (EN high)
+    bit   skip = 1'b0;                // no checks (the frame after a scramble)
 
     sibtick_phase dut (.CK64(ck), .EN(en), .CLK_OUT(clk_out), .PHI_DSCH(dsch), .PHI_XFER(xfer),
                        .PHI_XFERB(xferb), .PHI_CH(ch), .PHI_CHB(chb), .PHI_INT(int_),
@@ -46,6 +53,7 @@ module phase_tb;
 
     task automatic check(int h);
         logic [7:0] got, exp;
+        if (skip) return;
         got = {clk_out, dsch, xfer, xferb, ch, chb, int_, intb};
         exp = expect_out(s_ref, h, en, run);
         checks++;
@@ -64,9 +72,31 @@ module phase_tb;
         #1    en = 1'b0;                // power-up: EN goes low, the async reset acts at once
         #49   en = 1'b1;                // EN rises between edges
         #1000 en = 1'b0;                // reset mid-frame
-        #60   en = 1'b1;
-        #2000;
-        if (checks < 300) begin
+        #60   en = 1'b1;                // rises while CK64 is low
+        #1000 en = 1'b0;
+        #60   en = 1'b1;                // rises while CK64 is high (2170 ns)
+        #495  en = 1'b0;                // a 3 ns drop within one high CK64 half (2665-2668 ns)
+        #3    en = 1'b1;
+        #1500;
+        repeat (8) begin
+            #($urandom_range(1000, 15625) * 1ps);
+            skip = 1'b1;
+            dut.b0 = $urandom; dut.ch = $urandom; dut.chb = $urandom;
+            dut.m0 = $urandom; dut.m1 = $urandom; dut.u1 = $urandom;
+            repeat (8) @(posedge ck);
+            #1;
+            // the state that the design holds: s = 2*G^-1(u1, u0) + b0, u0 on PHI_CH
+            case ({dut.u1, dut.ch})
+                2'b00: s_ref = 0;
+                2'b01: s_ref = 2;
+                2'b11: s_ref = 4;
+                default: s_ref = 6;
+            endcase
+            s_ref = s_ref + dut.b0;
+            skip = 1'b0;
+            repeat (16) @(posedge ck);
+        end
+        if (checks < 700) begin
             $display("FAIL: only %0d checks", checks);
             $fatal(1);
         end

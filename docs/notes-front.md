@@ -42,16 +42,47 @@ low). Nothing here is extracted; no mismatch sample was run.
   make the tie junctions binary too (see failure 4). Estimated wire loads: 5 fF on VC and 0.3 fF a
   unit on each bit's bottom-plate net (met3 plates and straps).
 
-**sibtick_phase** (23 cells, 293 transistors): 7 flip-flops (3 state, 2 matched for PHI_CH and
-PHI_CHB, 2 on the falling edge), 16 gates. The state is s = 2*G(u) + b0: b0 is the binary LSB and
-CLK_OUT; u is a 2-bit Gray count that steps when b0 falls, so u changes one bit at a time and the
-phases decoded from it (PHI_DSCH = (u == 00) and not f1, PHI_INT = (u == 10) and not f7) cannot
-glitch. All 8 codes lie on the cycle (any state reaches a legal one within a frame). PHI_CH and
-PHI_CHB come from two dfrtp_1 on the same edge with no other load; the window opens on the rising
-PHI_CH and closes on the rising PHI_CHB. While EN is low: state 0 (PHI_DSCH, PHI_XFER high),
-PHI_CH and PHI_CHB low (both steering switches open; I_C is off then). Drivers: strength 2 for
-the integrator's phases and CLK_OUT (60 fF, clkbuf_4 + 20 fF), 1 for PHI_DSCH (~40 fF) and
-PHI_CH/PHI_CHB (~12 fF). Simulation cost: 11 s a microsecond of transient on one thread at tt.
+**sibtick_phase**, second cut (17 cells, 180 transistors; the first cut had 23 cells and 293): 3
+flip-flops (b0, and u0 twice: PHI_CH and PHI_CHB), 3 latches, 11 gates. The state is
+s = 2*G(u) + b0 as in the first cut: b0 is the binary LSB and CLK_OUT, u a 2-bit Gray (Johnson)
+count that steps on the rising edges that leave an odd state; all 8 codes lie on the cycle.
+- Count: the next Gray value (m0 = !u1, m1 = u0) is taken by two master latches open while CK64
+  is low in an odd state, gated by gm = !CK64 & b0 (one nor2; b0 is steady while CK64 is low) in
+  place of a multiplexer per bit. u0 is clocked from m0 into the PHI_CH flip-flop (and !m0 into
+  the PHI_CHB one), u1 from m1 into a latch open while CK64 is high.
+- Decodes: a master is u advanced by half a period (m0 rises at the falling edge in s1, m1 falls
+  at the one in s7), so the first cut's two falling-edge flip-flops go: PHI_DSCH = !m1 & !m0 & !gm
+  (starts and ends one gate after CK64, as gm falls and rises), PHI_INT = m1 & !u0. The masters
+  change only while gm holds PHI_DSCH low, u0 only on rising edges: no decode input changes with
+  another, no glitch. The master-slave order needs no skew control: gm falls at the NOR's NMOS
+  threshold of a rising CK64, before the clock inverters of u1's latch and the flip-flops switch,
+  and rises at its series-PMOS threshold of a falling one, after u1's latch has closed.
+- PHI_CH and PHI_CHB: two dfrtp_1 on the same edge, D = m0 and !m0 settled half a period before.
+  PHI_CHB carries its steering switch alone, PHI_CH also m1's D and the PHI_INT decode (~3 fF):
+  at the close of the window PHI_CHB crosses mid-supply 14-17 ps before PHI_CH (tt, ff_hot;
+  3 ps after it at ss_cold), the first cut's edges to within 5 ps (failure 13).
+- EN low: every latch and flip-flop reset: state 0 (PHI_DSCH, PHI_XFER high), PHI_CH and PHI_CHB
+  low (both steering switches open; I_C is off then), PHI_INT and CLK_OUT low.
+- Drivers: one cell a port, strength 1 for the phases (each integrator phase drives two switch
+  gates, 1-2 fF of gate charge measured, and its wire; the bench keeps 60 fF, into which PHI_INT
+  rises in 0.96 ns and falls in 0.38 ns at tt, 10-90%, where the first cut's nor3b_2 took 1.56 and
+  0.21 ns), inv_1 for PHI_DSCH (39 fF of gates measured, plus wire: 0.8 ns rise, 0.3 ns fall; the
+  first cut's clkinv_1 0.5 and 0.55 ns), strength 2 for CLK_OUT (clkbuf_4 input, 20 fF, wire).
+  PHI_DSCH and PHI_XFER come from a lightly loaded copy of PHI_XFERB, so the end of the discharge
+  does not wait on the integrator's load.
+- Kit cells are instantiated in the RTL for the clock gate gm, the decodes and the drivers
+  (synthesis merged PHI_DSCH and PHI_XFER into one function, built the complements from two-stage
+  and/or gates and would load PHI_CH or PHI_CHB as it found); the flip-flops, latches and their
+  inverters are synthesized.
+- No clock buffer on CK64: with loop-like 0.3 ns CK64 edges (the whole loop gives 0.27 ns at tt,
+  0.29 ns at ss_cold, 10-90%) a clkbuf_1 moved the window by 1.3-3.6 ps at reltol 1e-4, and the
+  latch order holds with 0.5 ns edges at every corner (phase_timing, _125s); it would cost four
+  transistors and a gate delay on every phase.
+- Simulation cost at tt, reltol 1e-4, 0.1 ns steps, one thread (the whole-loop setting), the two
+  cuts run side by side on the shared machine: the phase logic alone (CK64 64 MHz from an
+  inverter, output loads as capacitors) 19.0 s a microsecond of transient against 33.6 s (-43%,
+  with 1.6% more Newton iterations); the whole loop (benches/loop_fixture.spice, first 1.1 us)
+  48.1 s a microsecond against 59.1 s (-19%).
 
 ## Design failures met (cause, fix)
 
@@ -93,6 +124,39 @@ PHI_CH/PHI_CHB (~12 fF). Simulation cost: 11 s a microsecond of transient on one
 10. Synthesis. Yosys shared the PHI_CH flip-flop with u[0] (equal next state after enable
     extraction), which loaded PHI_CH with the counter logic; ch is written as a toggle of itself.
     read_slang put EN first in the port list; the script reads the source with read_verilog -sv.
+
+11. Second cut, latches for PHI_CH and PHI_CHB (167 transistors, tried, not kept). All of u in
+    latches, PHI_CH and PHI_CHB on two slave dlrtp_1: a dlrtp's output rises 130 ps slower than it
+    falls (the slave node charges through a clocked stack with a 0.36 um PMOS), so each crossing
+    broke (both steering switches open): cross_v 0.30 V (nearest sample), PHI_CH 83 ps short at
+    tt. Latches holding the complements, each followed by a nor2 with the EN gate (177
+    transistors): 0.67 V, IC up to 0.585 V. Fix: two dfrtp_1 (0.95 V by the same measure, as the
+    first cut; 1.02 V interpolated).
+12. Second cut, end of the discharge late (175 transistors). PHI_DSCH ended on m0's slow rising
+    output, and PHI_DSCH hung behind PHI_XFERB's 60 fF on an inv_1: it fell 0.75 ns later than in
+    the first cut (dsch_t 1.54 T, gap_ch_t at 125 MHz 0.35 T at tt). sibtick_rc then released VC
+    later and rc_window read V0 (at 16.85 T) before the pedestal had settled: the window read
+    +25 ps at ss_cold and -69 ps at ff_hot with V_C at the end within 0.04 mV of the first cut's.
+    Fix: gm in the PHI_DSCH decode (it ends one gate after CK64) and PHI_DSCH from a light copy of
+    PHI_XFERB: dsch_t 1.492 T at tt, gap_ch_t 0.47-0.48 T at 125 MHz at every corner.
+13. Second cut, window lost to the load on PHI_CHB (179 transistors). With the PHI_INT decode on
+    PHI_CHB (a nand2) and m1's D on PHI_CH, the window that C0 sees was 9 ps shorter at tt and
+    11 ps at ff_hot (-49.6 and -56.9 ps at reltol 1e-4, beyond the row at ff_hot). The steering
+    leaks charge when PHI_CHB rises late against a falling PHI_CH at the close; +5 fF on PHI_CHB
+    cost 26 ps, +5 fF on PHI_CH gained 7 ps (default reltol). The first cut had an inverter on
+    PHI_CH and none on PHI_CHB (its notes said no other load), which put its PHI_CHB 17 ps ahead
+    at the close. Fix: the PHI_INT decode takes u0 from PHI_CH (and2b), PHI_CHB carries no logic:
+    the window is within 1.5 ps of the first cut's at tt and ff_hot and 4.3 ps shorter at ss_cold
+    (reltol 1e-4).
+14. Numerical noise of the window figure. At ngspice's default reltol the window of rc_window
+    moves by up to 7 ps with the time-step sequence (the same netlist read -38 ps in a copy with
+    fewer chains and -45 ps in the bench at ff_hot). At reltol 1e-4 (scratch copies of the bench,
+    chain a against r1) the first and second cuts read -40.0 / -40.8 ps at tt, -26.7 / -31.0 ps at
+    ss_cold, -47.0 / -45.5 ps at ff_hot: both stand 3-5 ps inside the row at ff_hot.
+15. Synthesis of the output stage (second cut). From plain RTL (the latch variant of failure 11),
+    abc gave and2/nand2 and or2/nor2 pairs for the phases and their complements, a buf_2 for the
+    second of two equal ports and a nor2b for gm with its own inverter on b0; these cells are now
+    instantiated. clkinv cells are barred from abc (three devices where inv_1 has two).
 
 ## sibtick_c0 figures (benches/c0.sp)
 
@@ -160,17 +224,61 @@ T = 14.6 ns: it is conservative there.
 ## sibtick_phase figures (benches/phase_timing.sp, tests/phase.test)
 
 Icarus: tests/phase_tb.sv checks all eight outputs in both halves of every CK64 period against
-the frame table through a mid-frame reset (397 checks, exits non-zero on a miss; three planted
-RTL slips were each caught). On transistors, with the loop's loads:
+the frame table through three mid-frame resets (EN rising twice while CK64 is low, twice while it
+is high, once after a 3 ns drop), then overwrites every storage element with random values eight
+times and checks two frames after one frame of recovery (795 checks, exits non-zero on a miss;
+the kit's functional models stand for the instantiated cells). Eight slips planted in the RTL
+(polarities, the gate gm, the decode inputs, reset values) and one in the bench's resync were each
+caught.
 
-| corner | CK64 | PHI_CH width | CH width error | PHI_CHB low width error | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | glitches |
+Second cut on transistors (phase_timing; the copy with 0.5 ns CK64 edges has lumped loads);
+cross_v is the crossing of PHI_CH falling and PHI_CHB rising at the close, interpolated:
+
+| corner | CK64 | PHI_CH width | CH width error | PHI_CHB low width error | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | cross_v | glitches |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 64 MHz | 3.9994 T | -9 ps | -5 ps | 1.492 T | 1.486 T | 0.489 T | 0.496 T | 50.02% | 1.02 V | 0 |
+| tt | 125 MHz | 3.9992 T | -6 ps | -3 ps | 1.485 T | 1.473 T | 0.478 T | 0.492 T | 50.03% | 1.01 V | 0 |
+| tt | 125 MHz, 0.5 ns edges | 3.9968 T | -26 ps | +16 ps | 1.484 T | 1.477 T | 0.482 T | 0.487 T | 50.02% | 0.85 V | 0 |
+| ss_cold | 64 MHz | 3.9991 T | -15 ps | -2 ps | 1.481 T | 1.470 T | 0.485 T | 0.500 T | 50.02% | 0.89 V | 0 |
+| ss_cold | 125 MHz | 3.9985 T | -12 ps | -1 ps | 1.463 T | 1.440 T | 0.470 T | 0.499 T | 50.04% | 0.89 V | 0 |
+| ss_cold | 125 MHz, 0.5 ns edges | 3.9926 T | -59 ps | +42 ps | 1.456 T | 1.442 T | 0.480 T | 0.498 T | 50.02% | 0.71 V | 0 |
+| ff_hot | 64 MHz | 3.9986 T | -22 ps | +5 ps | 1.492 T | 1.488 T | 0.491 T | 0.499 T | 49.96% | 1.05 V | 0 |
+| ff_hot | 125 MHz | 3.9975 T | -20 ps | +7 ps | 1.485 T | 1.475 T | 0.482 T | 0.498 T | 49.93% | 1.03 V | 0 |
+| ff_hot | 125 MHz, 0.5 ns edges | 3.9955 T | -36 ps | +26 ps | 1.486 T | 1.478 T | 0.486 T | 0.492 T | 49.91% | 0.86 V | 0 |
+
+The first cut through the same bench (same rc and c0), for comparison:
+
+| corner | CK64 | CH width error | PHI_CHB low width error | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | cross_v | glitches |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 64 MHz | 3.9993 T | -11 ps | -4 ps | 1.489 T | 1.455 T | 0.462 T | 0.541 T | 49.95% | 0 |
-| tt | 125 MHz | 3.9989 T | -9 ps | -3 ps | 1.479 T | 1.411 T | 0.426 T | 0.580 T | 49.90% | 0 |
-| ss_cold | 64 MHz | 3.9988 T | -19 ps | -1 ps | 1.485 T | 1.405 T | 0.425 T | 0.578 T | 49.90% | 0 |
-| ss_cold | 125 MHz | 3.9980 T | -16 ps | -1 ps | 1.472 T | 1.315 T | 0.354 T | 0.653 T | 49.81% | 0 |
-| ff_hot | 64 MHz | 3.9985 T | -24 ps | +6 ps | 1.499 T | 1.470 T | 0.465 T | 0.530 T | 49.90% | 0 |
-| ff_hot | 125 MHz | 3.9973 T | -22 ps | +8 ps | 1.498 T | 1.442 T | 0.432 T | 0.559 T | 49.81% | 0 |
+| tt | 64 MHz | -12 ps | -4 ps | 1.493 T | 1.454 T | 0.454 T | 0.545 T | 49.95% | 1.01 V | 0 |
+| tt | 125 MHz | -10 ps | -3 ps | 1.486 T | 1.411 T | 0.411 T | 0.589 T | 49.90% | 1.01 V | 0 |
+| tt | 125 MHz, 0.5 ns edges | -29 ps | +16 ps | 1.481 T | 1.417 T | 0.419 T | 0.583 T | 49.90% | 0.85 V | 0 |
+| ss_cold | 64 MHz | -19 ps | -3 ps | 1.486 T | 1.406 T | 0.423 T | 0.581 T | 49.90% | 0.89 V | 0 |
+| ss_cold | 125 MHz | -16 ps | -2 ps | 1.472 T | 1.316 T | 0.350 T | 0.657 T | 49.81% | 0.89 V | 0 |
+| ss_cold | 125 MHz, 0.5 ns edges | -64 ps | +41 ps | 1.461 T | 1.322 T | 0.364 T | 0.654 T | 49.79% | 0.70 V | 0 |
+| ff_hot | 64 MHz | -26 ps | +7 ps | 1.500 T | 1.470 T | 0.463 T | 0.531 T | 49.89% | 1.02 V | 0 |
+| ff_hot | 125 MHz | -24 ps | +9 ps | 1.500 T | 1.442 T | 0.429 T | 0.561 T | 49.79% | 1.02 V | 0 |
+| ff_hot | 125 MHz, 0.5 ns edges | -41 ps | +28 ps | 1.497 T | 1.446 T | 0.436 T | 0.555 T | 49.76% | 0.85 V | 0 |
+
+PHI_INT now ends one latch delay after the falling edge in s7, as PHI_DSCH does in s1: both
+phases are within 0.06 T of 1.5 T at every corner (the first cut's PHI_INT was 1.32 T at ss_cold,
+125 MHz) and the non-overlap DSCH-CH is 0.47 T or more at 125 MHz (row phase_gap: 0.3 T). A slow
+CK64 edge widens the gap between the rising and falling outputs of a dfrtp (PHI_CH 59 ps short
+at ss_cold with 0.5 ns edges, the first cut 64 ps); the window opens and closes on rising edges
+of equal flip-flops, and rc_window scratch runs with 0.3 ns edges moved it by under 2 ps.
+
+The front end with the second cut (rc_window, default reltol; row rc_window within 50 ps):
+
+| corner | window at lock | ped_uv | ic_max_v | res0_ppm | first cut, window at lock |
+|---|---|---|---|---|---|
+| tt | -34.2 ps | +193 uV | 0.543 V | 14.3 | -34.3 ps |
+| ss_cold | -34.8 ps | +161 uV | 0.541 V | 71.9 | -34 ps |
+| ff_hot | -45.2 ps | +216 uV | 0.603 V | 4.5 | -41 ps |
+
+At reltol 1e-4 (failure 14) the two cuts agree within 1.5 ps at tt and ff_hot (-40.8 against
+-40.0 ps, -45.5 against -47.0 ps) and the second is 4.3 ps shorter at ss_cold (-31.0 against
+-26.7 ps). rc_memory with the second cut: 0.67 ppm at tt, 0.40 at ss_cold, 21.4 at ff_hot (the
+first cut 0.37 and 17.0 ppm at tt and ff_hot in the current bench; row 100 ppm).
 
 ## Not done
 
@@ -178,3 +286,7 @@ RTL slips were each caught). On transistors, with the loop's loads:
 - The integrator's sampling capacitor is not on VC in these benches (its load belongs to C0 as the
   loop sees it, and its charge sharing to the integrator's design).
 - Whole-loop figures (lock, bracket, drift, supply) wait for the other blocks.
+- Phase logic: no whole-loop run to lock with the second cut (only its first 1.1 us, for the
+  cost); no static timing of the latches (their order is argued from thresholds in the RTL and
+  checked on transistors with 0.5 ns clock edges at the three corners); no layout, so PHI_CH and
+  PHI_CHB carry estimated wire only, and the window moves by about 5 ps per fF on PHI_CHB.
