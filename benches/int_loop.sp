@@ -44,9 +44,9 @@ vdel sh0 sh dc 0
 lbrk sh xdut.vinv 1e12
 iinj 0 vctrl dc 0 ac 1
 iiny 0 xdut.vinv dc 0 ac 0
-* C_INT copy (10.8 x 10.8 um MIM) for its value at this corner
+* C_INT copy (12.4 x 12.4 um MIM) for its value at this corner
 vci cip 0 dc 0 ac 1
-xci cip 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xci cip 0 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 .control
 save vctrl vr xdut.vinv i(vci)
 op

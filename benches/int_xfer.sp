@@ -61,7 +61,7 @@ cck ckv 0 30f
 vcs1 cs1 0 dc 0 ac 1
 xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 vci1 ci1 0 dc 0 ac 1
-xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 .control
 set num_threads=1
 save vctrl vr vc xdut.vinv ckv tc vdd i(vcs1) i(vci1)

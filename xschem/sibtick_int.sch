@@ -7,12 +7,12 @@ E {}
 T {sibtick_int: charge-transfer integrator, second cut. INT: C_S from VC (SA) to VR (SB); XFER: C_S from VR (SA) to the OTA inverting input VINV (SB); C_INT from VINV to VCTRL} -400 -560 0 0 0.4 0.4 {}
 T {SB, the plate whose charge is integrated, has NMOS switches alone, at VR potential in both phases, on the phases as they come (they open first). The SA-side gates are made here: phase OR (phase delayed ~1 ns), so SA opens after SB (bottom-plate order) and its switch charge never reaches SB or VINV.} -400 -520 0 0 0.25 0.25 {}
 T {Complements are made here, one inverter after each phase: the phase cell's PHI_XFERB leads PHI_XFER by ~0.5 ns, which fired a complement-driven device before the main switch opened. PHI_INTB and PHI_XFERB are not used.} -400 -490 0 0 0.25 0.25 {}
-T {CS: C_S 325 fF, top plate on SB (least parasitic on the integrated node), bottom on the driven side SA; C_S/C_INT = 1.35 for g ~0.8} -60 -110 0 0 0.2 0.2 {}
+T {CS: C_S 325 fF, top plate on SB (least parasitic on the integrated node), bottom on the driven side SA; C_S/C_INT = 1.03: g 0.7-0.8 at the typical code and at most ~1.2 at code 511, where the 20% step row is tested (1.35 rang 22% there)} -60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=SB}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=SA}
-T {CI: C_INT 240 fF, bottom plate on the OTA output} 340 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CI model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+T {CI: C_INT 12.4 um, ~318 fF, bottom plate on the OTA output} 340 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CI model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l3 lab=VINV}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l4 lab=VCTRL}
 T {CL: 133 fF output load: hold-phase PM 63-66 deg; smaller than the first cut's 214 fF, so the transfer settles faster} 740 -110 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ Leaf cells are xschem schematics in `xschem/`; `spice/sibtick_core.spice` instan
 phase logic is SystemVerilog in `rtl/`, synthesized by Yosys to sky130_fd_sc_hd and written as a
 SPICE subcircuit at build time. Benches are plain ngspice decks in `benches/`; the frequency,
 drift and K-fit measurements are Tcl scripts in `scripts/`. Design notes, with every design
-failure met, its cause and fix: `docs/design-notes.md`. Review table: `docs/review.md`.
+failure met, its cause and fix, are in the design notes (docs/); the review table of the plan's findings is beside them.
 
 ## Results
 

@@ -8,14 +8,14 @@ One row for each finding of the design review of the plan (DR1-DR10), and of its
 |---|---|---|---|
 | DR1 C0 trim range against the kit's MIM law | Mixed plate sizes and the corner of a small plate put code 0 at ss_cold and full code at ff_hot inside the bracket, and left the array non-monotonic at the corners | All nine bits of one 2.0 um unit; fixed part in four 20.85 um plates; R0 set to centre the bracket (sibtick_c0, sibtick_rc) | Rows `bracket_code0`, `bracket_full` (bracket bench, whole loop, slow and fast corners at -40 and 125 C); project rows `c0_step`, `c0_monotonic`, `c0_bracket_code0`, `c0_bracket_full` (c0 bench: C(0), C(511), largest and smallest step at each corner) |
 | DR2 Off-state switch capacitance inside C(0) | An off bit's floating bottom plate puts its switch junctions in series with the unit: 50-100 units at code 0 that the budget left out, with a junction TC | C(0) taken as simulated with the switches in place; step = u - C_p; the c0 bench prints the off-state share (6.6% of C at code 178, tt) | c0 bench (`off_share_pct` at every corner); drift row at every corner, at the code a trimmed part holds (R2-4). Not yet: the K-fit still takes C0 flat over temperature, and the model (row `model_agree`) is not built: pending |
-| DR3 Loop gain spread | A Gm-C integrator made g vary about 10x over codes and corners | Charge-transfer integrator (C_S into C_INT), VCO tracking R0 C0 (res_high_po V-to-I, MIM-loaded ring); g per corner and code tabled in the design notes | Rows `stab_fll` (step bench: typical +32 and 448 -> 480), `stab_int` (int_loop), `settle` (loop); the g table in docs/design-notes.md |
+| DR3 Loop gain spread | A Gm-C integrator made g vary about 10x over codes and corners | Charge-transfer integrator (C_S into C_INT), VCO tracking R0 C0 (res_high_po V-to-I, MIM-loaded ring); g per corner and code tabled in the design notes | Rows `stab_fll` (step bench: typical +32 and 448 -> 480), `stab_int` (int_loop), `settle` (loop); the g table in the design notes ("Loop gain per corner and code") |
 | DR4 Settling budget | 1 us + 14 frames exceeded 2.5 us; a preset aimed at 64 MHz +-30% started far away at ss_cold | Generator and kdist settle I_C/I_R in ~9 ns after EN (the generator runs from supply-up); VCTRL preset to the typical code's lock level (VGS of a V-to-I replica plus V_R) | Row `settle` at every corner (loop bench); project row `bias_en_settle`. The extracted core is not built: pending |
 | DR5 A frequency window that hides ringing | An 8-cycle window is two frames and a 32-cycle final averages a limit cycle | f_frame over one frame aligned to PHI_CH; overshoot from f_frame; every frequency figure printed only with proof of lock (last 8 frames within 0.05%, V_C - V_R within 2 mV, VCTRL inside its clamps) | tests/freq.test: `ringing_up`, `ringing_down` (35.000% overshoot known), `alternating` (must fail the lock proof), `settling_monotonic`; row `stab_fll` |
 | DR6 Railed or frozen loop at the code ends and crossings | A railed loop reads above 33.6 MHz; VCTRL below cut-off stops the ring | VCO range and V-to-I floor current, VCTRL swing limits above cut-off, lock proof on every frequency figure | Bracket rows with the lock proof (a railed run fails rather than reads); the crossings at codes 0 and 511 are not run yet: pending |
 | DR7 Calibration hold and reset | EN reset the SAR; a one-hot phase counter could sit in an illegal state | RST_N resets the SAR; EN resets the analog path and a binary, fully decoded phase counter (2-bit Gray upper state and a binary LSB: all 8 codes on the cycle) | Phase counter: tests/phase.test (Icarus, every state and a mid-frame reset) and the phase_timing bench. The SAR, its logic bench and reset test are not built: pending |
 | DR8 Headroom at ss_cold | V_R following VBE left no headroom for a PMOS input pair and the steering gates at 1.62 V, -40 C | V_R 0.45 V at 27 C (R0 11.2 kOhm), lvt input pairs and lvt current units, NMOS-led lvt steering switches (L 0.35) with 0.38 V overdrive at ss_cold | Rows `lock` and `settle` at ss_cold; project rows `rc_overdrive`, `rc_ic_range`, `bias_rout_ir`, `bias_rout_ic`; the slow-and-cold crossing is not run yet: pending |
-| DR9 CI time | 44 whole-loop runs at 3 min each, and the cal runs, against the 120 min limit | One tt whole-loop run timed on one thread and recorded; temperatures swept inside one deck | docs/design-notes.md, "Run time and CI" (the run time is over the 3 min budget: what dominates is recorded there) |
-| DR10 TC2 trim range | A +-0.5 ppm/K^2 trim moved I_T by +-67% and TC1 past its trim | TC2 trim of 1/4-unit steps of R_BC, range 5.0% of I_T, from the K-fit (the corners need 3.0%) | The K-fit's output in docs/design-notes.md; drift row at every corner with one pair of TC codes |
+| DR9 CI time | 44 whole-loop runs at 3 min each, and the cal runs, against the 120 min limit | One tt whole-loop run timed on one thread and recorded; temperatures swept inside one deck | Design notes, "Run time and CI" (the run time is over the 3 min budget: what dominates is recorded there) |
+| DR10 TC2 trim range | A +-0.5 ppm/K^2 trim moved I_T by +-67% and TC1 past its trim | TC2 trim of 1/4-unit steps of R_BC, range 5.0% of I_T, from the K-fit (the corners need 3.0%) | The K-fit's output in the design notes ("K-fit"); drift row at every corner with one pair of TC codes |
 | R2-1 Switched-off C0 plates float, so the frequency creeps after calibration | A bit cleared while V_C is high leaves its plates charged; the charge leaks away over micro- to milliseconds and moves the junction capacitance | A tie NMOS a bit (gate PHI_DSCH) grounds every off plate in each discharge; the code is also taken into C0 only during PHI_DSCH (a code gate a bit), so no bit changes while I_C charges C0 | Project row `c0_memory` (rc_memory bench: a bit cleared with V_C at 0.41 V; 0.4 ppm against a bit always clear, tt); before the ties the same case showed 1809-3757 ppm |
 | R2-2 The REF_CLK watchdog can discard a finished calibration | Nothing limits the watchdog to the search; a REF_CLK that starts late is not said to restart it | Rule for the SAR (not built): the watchdog acts only while DONE is low; when REF_CLK returns the search restarts from the MSB; after DONE, REF_CLK is ignored and CODE held until the next power-up | Not built: pending rows `cal_watchdog_after_done` and `cal_ref_late` (the logic bench must show both) |
 | R2-3 EN falling during the search can leave a wrong code with DONE high | The plan holds CODE across EN but says nothing of a search in progress | Rule for the SAR (not built): EN falling while DONE is low aborts the search; when EN rises, wait for lock and restart from the MSB; CODE is held across EN only after DONE | Not built: pending row `cal_en_abort` (logic bench) |
