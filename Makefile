@@ -3,14 +3,18 @@
 # configuration in signoff/.
 
 SHELL      := bash
-export PDK_ROOT ?= /opt/pdk
+# PDK_ROOT: the root of the process kits, from the machine's environment.
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the root of the process kits)
+endif
+export PDK_ROOT
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 ANALOG     := sibtick_gen sibtick_kdist sibtick_rc sibtick_c0 sibtick_int sibtick_v2i sibtick_vco
 NETLISTS   := $(ANALOG:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl loop test tests signoff clean
+.PHONY: all netlists rtl loop test tests plots clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -36,6 +40,14 @@ tests:
 
 test: all tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# The datasheet's curves (docs/img/*.png) from the whole-loop runs that `make test` leaves, made by
+# scripts/plots.tcl and ImageMagick's convert. Not part of CI.
+RUNDIR ?= build/signoff/sibtick/spec
+plots:
+	@mkdir -p build/plots docs/img
+	tclsh scripts/plots.tcl $(RUNDIR) build/plots
+	for n in settling drift; do convert mvg:build/plots/$$n.mvg docs/img/$$n.png || exit 1; done
 
 clean:
 	rm -rf build

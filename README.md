@@ -36,15 +36,36 @@ failure met, its cause and fix, are in the design notes (docs/); the review tabl
 ## Results
 
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
-loads, and the synthesized phase logic on the kit's cell netlists), simulated in ngspice through
-`signoff`; nothing is extracted yet and the real-number model is not built. Runs: `signoff sim
-signoff/sibtick.toml BENCH` on 2026-12-21 at the corners named (tt: 1.8 V, 27 C; ss_cold: ss,
-1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V, 125 C, R and C low).
+loads, and the synthesized phase logic on the kit's cell netlists), simulated in ngspice by
+`signoff run signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone (33 min); nothing
+is extracted yet and the real-number model is not built. Corners: tt (1.8 V, 27 C); ss_cold (ss,
+1.62 V, -40 C, R and C high); ff_hot (ff, 1.98 V, 125 C, R and C low). Whole-loop figures carry
+their proof of lock. "Open" rows stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| f_typ | locked frequency, typical code 177 | 31.904-32.096 MHz at tt | 31.985 | (24.612) | (43.195) | met |
+| lock | largest \|V_C - V_R\| at mid-INT, last 32 cycles | <= 2 mV | 0.124 | 0.083 | 0.396 | met |
+| settle | EN to within 0.2% of final | <= 2.5 us | 0.686 | 0.921 | 0.585 | met |
+| power | locked, from VDD, last 1 us | <= 500 uW at tt | 338.3 | (262.3) | (445.7) | met |
+| bracket_code0 | code 0, at -40 / 125 C | >= 33.6 MHz | - | 34.093 / 33.982 | 56.789 / 56.723 | met |
+| bracket_full | code 511, at -40 / 125 C | <= 30.4 MHz | - | 16.142 / 16.185 | 29.661 / 29.876 | met |
+| drift | -40..125 C at the corner's 32 MHz code | <= 0.8% | 0.069 | 0.207 | 0.394 | met |
+| supply | 1.62 / 1.98 V against 1.80 V, 27 C | <= 0.25% | 0.043 | 0.078 | 0.011 | met |
+| stab_fll | overshoot, code steps 177 -> 209 / 448 -> 480 | <= 20% | 0.013 / 0.022 | no value | 0.060 / 0.033 | open at ss_cold: the run leaves too few frames after the step for the lock proof (8.7% read without it) |
+| stab_int | integrator loop phase margin | >= 45 deg | 81.2 | 86.8 | 79.5 | met |
+| stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 87.2 / 78.1 | 87.3 / 71.1 | 87.2 / 83.7 | met |
+| startup | least branch current after a 1 ms supply ramp | >= 1.0 uA | 2.26 | 1.61 | 1.85 | met |
+| cal_error, drift_mismatch, cal_time | calibrated error, by the model | <= 0.3% | - | - | - | open: model and SAR not built |
+| model_agree | model against transistors | <= 0.3% | - | - | - | open: model not built |
+| logic_bench, logic_reset, flow_* | SAR logic, its benches and flow | 0 failures, slack >= 0 | - | - | - | open: SAR not built |
 
-Open items (unmet rows, parts not built) are listed, with their reasons, in `signoff/pending`,
-which CI prints.
+Figures in brackets are printed by the rows' benches at corners the row does not judge. The
+project's own rows (bias, C0, front end, phase logic: 22 rows, all met in the same run) include:
+C0 step at most 0.197% at tt (row 0.2%), C0 monotonic at every corner, charge window -34 / -35 /
+-45 ps (row +-50 ps), plate memory after a bit cleared at high V_C 0.67 / 0.40 / 21 ppm (row
+100 ppm), I_C/I_R drift of the bias alone 0.08 / 0.12 / 0.10% (row 0.25%). The design notes
+give every figure with its bench; the datasheet (docs/) the user's view and its curves.
 
 ## Sign-off
 
@@ -57,7 +78,7 @@ that failed stands in `signoff/pending`.
 ## Set-up
 
 Run the main job, the locked loop at the typical corner (prints frequency, settling time, lock
-error and power; about 5 minutes):
+error and power; about 5.5 minutes on one thread):
 
     make loop
 
@@ -65,5 +86,6 @@ Run the tests (the scripts' tests, then `signoff run` on each configuration in `
 
     make test
 
-`make` alone builds every generated view (netlists, synthesized logic). CI runs `bash .ci/run`,
-which installs what it uses, builds, and runs `make test`.
+`make` alone builds every generated view (netlists, synthesized logic); `make plots` draws the
+datasheet's curves from the runs that `make test` leaves (needs ImageMagick's `convert`; not part
+of CI). CI runs `bash .ci/run`, which installs what it uses, builds, and runs `make test`.

@@ -3,8 +3,10 @@
 Design failures met, with cause and fix; the K-fit's numbers; the loop gain per corner and code;
 run time and CI. Every figure is from the schematic netlists (xschem with junction areas and
 estimated wire loads; the phase logic synthesized to sky130_fd_sc_hd), simulated in ngspice by
-`signoff sim signoff/sibtick.toml BENCH --corner C`, unless it says otherwise. Nothing is
-extracted yet; the real-number model is not built.
+`signoff sim signoff/sibtick.toml BENCH --corner C` on 2026-12-21, unless it says otherwise.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 125 C,
+R and C low). Nothing is extracted yet; the real-number model is not built. "Scratch" marks a run
+of a modified copy of a deck, not kept.
 
 ## The whole loop
 
@@ -18,33 +20,722 @@ extracted yet; the real-number model is not built.
    periods. Cause: numerical (the CK64 edge itself is 0.3 ns at the VCO's output). Fix: the
    whole-loop decks run at reltol 1e-4 with steps of at most 0.1 ns (next item).
 2. **Frame-to-frame numerical noise against the 0.05% lock proof.** With the phase logic right,
-   the frame frequency at lock wandered from frame to frame. Scratch runs of 2.1 us at tt, the
-   spread of 8 frames at lock: reltol 1e-3: up to 1%; reltol 2e-4: 0.27%; reltol 1e-4 with
-   tran 1n: 0.04%; with tran 0.5n: 0.05%; with tran 0.1n: 0.006%; reltol 5e-5 with tran 0.5n:
-   0.03%. The spread follows the solver's tolerance, not the circuit: reltol x V_C (0.45 mV at
-   1e-3) is the same order as the V_C error that one frame's 0.1% makes. Fix: `.option
-   reltol=1e-4` and `tran 0.1n` in benches/loop_fixture.spice and the whole-loop decks; a 4.1 us
-   run at tt then spreads 0.025% over the last 8 frames. Cost: see "Run time and CI".
+   the frame frequency at lock wandered from frame to frame. Spread of the frames at lock in
+   scratch runs of 2.1-2.6 us at tt: trapezoidal, reltol 1e-3: ~1%; reltol 1e-3 with 50 ps
+   steps: 0.14%; reltol 3e-4: 0.22%; 2e-4: 0.27%; 1e-4 with tran 1n: 0.05%; 1e-4, 0.2n: 0.03%;
+   1e-4, 0.1n: 0.006-0.025%, but up to 0.074% in runs of the drift deck, whose lock proof then
+   failed at tt (125 C) and ff_hot (-40 C). Gear (order 2), reltol 1e-4, 0.1n: standard deviation
+   0.0048% of the frame frequency, spread 0.019% over 12 frames. The spread follows the solver's
+   tolerance and its ringing, not the circuit: reltol x V_C (0.45 mV at 1e-3) is the same order
+   as the V_C error that one frame's 0.1% makes, and the trapezoidal rule rings on the switched
+   capacitors. Fix: `.option reltol=1e-4 method=gear` and `tran 0.1n` in
+   benches/loop_fixture.spice, which every whole-loop deck includes. Cost: Gear takes 15-30% more
+   time than trapezoidal (see "Run time and CI").
 3. **A code step written in mid-frame overshot 24%.** Step bench at tt, 177 -> 209 at 2.1 us:
    the step landed inside PHI_CH, so C0 grew while I_C was charging it (new units' plates jumping
    from floating to VSS); that frame's V_C read -29.6 mV where the step alone gives about -20 mV,
-   and the loop answered it fully: 24.4% beyond the final frequency (limit 20%). The same step
-   landing inside PHI_DSCH (scratch run, step at 2.046 us): 0.11%, and g = 0.7 from the frames
-   that follow. Fix: sibtick_c0 takes its code in only during PHI_DSCH, through one minimum
-   transmission gate a bit into the node that drives the bit's switch gates (refreshed every
-   frame, transparent while EN is low). Cost: 20 transistors.
+   and the loop answered it fully: 24.4% beyond the final frequency (row `stab_fll`: 20%). The
+   same step landing inside PHI_DSCH (scratch run, step at 2.046 us): 0.11%, and g = 0.7 from the
+   frames that follow. Fix: sibtick_c0 takes its code in only during PHI_DSCH, through one
+   minimum transmission gate a bit into the node that drives the bit's switch gates (refreshed
+   every frame, transparent while EN is low). Cost: 20 transistors.
 4. **Lock-point offset at the fast, cold end.** Bracket bench at ff_hot, -40 C, code 0
    (56.7 MHz, CK64 113 MHz): |V_C - V_R| at mid-INT 2.16 mV, so the lock proof failed and the
-   bracket rows had no value there. Over INT, V_C - V_R went -3.3, -2.0, -1.7 mV (start, middle,
-   end): an offset of about -1.7 mV from the integrator's switch charge, and a tail with the time
-   constant of R0 and C_S. Fix: see the integrator's second cut below.
+   bracket rows had no value there (the CI run of the first cut failed on it). Over INT,
+   V_C - V_R went -3.3, -2.0, -1.7 mV (start, middle, end): an offset of about -1.7 mV from the
+   integrator's switch charge, and a tail with the time constant of R0 and C_S. Fix: the
+   integrator's second cut (loop blocks, failure 10). The same bracket run (`--at temp=-40`):
+   56.79 MHz at code 0 with V_C - V_R 0.42 mV, 29.66 MHz at code 511 with 0.23 mV.
+
+5. **The 448 -> 480 step rang with the second-cut integrator.** Its transfer moves nearly all
+   of C_S's charge at low CK64 (eta 0.99 at 30 MHz, against ~0.88 in the first cut), so g rose
+   where it is largest. Step bench at tt, integrator with C_INT 10.8 um: the frame after the
+   448 -> 480 step undershot by 21.8% of the step (row `stab_fll`: 20%), successive frame errors
+   alternated with a ratio of -0.33 (g = 1.33), and the last 8 frames spread 0.39%, so that run
+   also failed its lock proof. Cause: C_S/C_INT 1.35 chosen for eta ~0.8. Fix: C_INT 12.4 um
+   (C_S/C_INT 1.03): the same step at tt now settles in one frame (ratio ~0.01, overshoot 0.02%),
+   and the typical step 177 -> 209 settles with a ratio of +0.26 (g 0.74), no overshoot.
+6. **No lock proof after a step at ss_cold (open).** At ss_cold the step runs lock, but their
+   post fails: at code 480 a frame is 240 ns, and between the step (2.0 us after EN, the plan's
+   time) and the end of the run (4 us after EN) lie 7 frames after the one the step lands in,
+   while the proof needs the last 8 frames settled; at code 209 (171 ns frames) 11 are left, and
+   with a frame-to-frame error ratio of +0.22 the last 8 spread 0.071% (proof: 0.05%). No loop
+   gain makes the 448 -> 480 run pass, as 7 < 8. Read from the frames without the proof (CI run
+   of 2026-12-22, C_INT 12.4 um): 8.7% overshoot at 448 -> 480 (ratio -0.14), none at
+   177 -> 209. The row stands in the pending list; the plan's step time and the run length are
+   the levers, not the proof.
 
 ### Whole-loop figures
 
-WHOLE_LOOP_TABLE
+CI run of 2026-12-22 (`signoff run signoff/sibtick.toml` on a clean clone, schematic; tt at
+1.8 V, 27 C, ss_cold ss at 1.62 V, -40 C, ff_hot ff at 1.98 V, 125 C, unless the row says).
+Every frequency carries its lock proof.
+
+| bench | figure | row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| loop | f_mhz, typical code 177 | `f_typ` 31.904-32.096 MHz at tt | 31.985 | 24.612 | 43.195 |
+| loop | verr_mv, largest \|V_C - V_R\| mid-INT, last 32 cycles | `lock` <= 2 mV | 0.124 | 0.083 | 0.396 |
+| loop | settle_us, from EN to within 0.2% | `settle` <= 2.5 us | 0.686 | 0.921 | 0.585 |
+| loop | power_uw, last 1 us | `power` <= 500 uW at tt | 338.3 | 262.3 | 445.7 |
+| bracket | f_code0_mhz at -40 / 125 C | `bracket_code0` >= 33.6 MHz | - | 34.093 / 33.982 | 56.789 / 56.723 |
+| bracket | f_full_mhz at -40 / 125 C | `bracket_full` <= 30.4 MHz | - | 16.142 / 16.185 | 29.661 / 29.876 |
+| drift | drift_pct, -40..125 C at the corner's 32 MHz code | `drift` <= 0.8% | 0.069 (code 177) | 0.207 (code 19) | 0.394 (code 415) |
+| supply | dvdd_pct, 1.62 / 1.98 V against 1.80 V, 27 C | `supply` <= 0.25% | 0.043 | 0.078 (code 19) | 0.011 (code 415) |
+| step | overshoot_pct, 177 -> 209 / 448 -> 480 | `stab_fll` <= 20% | 0.013 / 0.022 | no value (open, failure 6) | 0.060 / 0.033 |
+
+Drift at each temperature (MHz, -40 / 0 / 27 / 85 / 125 C): tt 31.982 / 31.995 / 31.985 / 31.963 /
+31.991; ss_cold 32.740 / 32.739 / 32.716 / 32.656 / 32.649; ff_hot 32.582 / 32.618 / 32.626 /
+32.655 / 32.754. The trimmed code comes from C0's law with one constant (kc0 = 507, from the c0
+bench at tt), so a trimmed corner lands within 2.3% of 32 MHz, not on it; the drift is taken
+against its own 27 C value. The fast corner's rise above 85 C (+0.3% from 85 to 125 C) is the
+largest term; C0's off-state junction share with its own TC is not in the K-fit yet (pending
+item kfit_c0_tc).
+
+### Loop gain per corner and code (from block runs)
+
+g = K' V_R (C_S/C_INT) C0/(C0+C_S) eta, with K' from vco_tune, V_R = 0.45 / 0.52 / 0.35 V,
+C_S/C_INT = 1.03 (int_xfer, integrator with C_INT 12.4 um), C0 = 5.7 / 4.2 / 8.5 pF (typical /
+code 0 / code 511, C_S following the same MIM corner), and eta, the share of the charge moved in
+one XFER, from int_xfer at CK64 30, 64 and 125 MHz, taken linearly to each row's CK64.
+
+| corner | code | CK64 (MHz) | K' (1/V) | V_R (V) | C0/(C0+C_S) | eta | g without eta | g |
+|---|---|---|---|---|---|---|---|---|
+| tt | typical | 64.0 | 1.78 | 0.450 | 0.946 | 0.94 | 0.78 | 0.73 |
+| tt | 0 | 86.4 | 1.38 | 0.450 | 0.928 | 0.86 | 0.59 | 0.51 |
+| tt | 511 | 42.9 | 2.48 | 0.450 | 0.963 | 0.97 | 1.11 | 1.08 |
+| ss_cold | typical | 50.0 | 1.71 | 0.520 | 0.946 | 0.91 | 0.87 | 0.79 |
+| ss_cold | 0 | 67.5 | 1.28 | 0.520 | 0.928 | 0.84 | 0.64 | 0.54 |
+| ss_cold | 511 | 33.5 | 2.45 | 0.520 | 0.963 | 0.97 | 1.26 | 1.23 |
+| ff_hot | typical | 86.0 | 1.92 | 0.347 | 0.946 | 0.89 | 0.66 | 0.58 |
+| ff_hot | 0 | 116.1 | 1.44 | 0.347 | 0.928 | 0.81 | 0.48 | 0.39 |
+| ff_hot | 511 | 57.6 | 2.60 | 0.347 | 0.963 | 0.96 | 0.90 | 0.86 |
+
+Against the plan's windows (0.6-1.15 at the typical code, 0.3-1.7 at codes 0 and 511): every row
+inside but ff_hot at the typical code, 0.58 (V_R and eta lowest there). g falls about 2x from
+code 511 to code 0 because K' = (1/f) df/dVCTRL of a near-linear VCO goes as 1/f, and eta rises
+as CK64 falls. The whole loop gives g directly, as 1 minus the ratio of successive frame errors
+after a code step (step bench, CI run of 2026-12-22): tt 0.74 (177 -> 209) and 1.0 (448 -> 480);
+ss_cold 0.78 and 1.14; ff_hot 0.60 and 0.79: within 0.1 of the table everywhere (the table's
+last rows are at code 511, the step ends at 480).
 
 ### Run time and CI
 
-RUNTIME_SECTION
+- One whole-loop run (loop bench at tt: 4.1 us of transient, Gear, reltol 1e-4, steps of at most
+  0.1 ns, one ngspice thread) took 5 min 30 s of wall and CPU time on this machine on 2026-12-22
+  (`make loop`, with two single-thread block runs beside it). The budget is 3 min: over by 80%.
+- What dominates: the number of time steps and the cost of each. The 0.1 ns step limit and
+  reltol 1e-4 are what the lock proof needs (failures 1 and 2), so a 4.1 us run takes at least
+  41,000 steps, each solving 2688 circuit equations with every MOS model evaluated. Of the cost
+  a step, the phase logic (180 transistors of kit cells, switching every CK64 edge) took about
+  40% before its second cut (19 s a microsecond alone against 48 s for the whole loop, trapezoidal
+  rule; front end, below); its second cut saved 19% of the whole loop's time. Gear adds 15-30% over
+  the trapezoidal rule at the same step. The remaining cost is spread over the analog cells
+  (C0's 73 switches and 515 MIM units, the generator's and kdist's mirrors).
+- Whole-loop runs in CI: 47 transients (loop 3; bracket 8, two codes at four corner-temperature
+  pairs; drift 18, a 2.3 us run to find the corner's code and five temperatures at each of three
+  corners; supply 12, the same with three supplies; step 6), about 180 us of whole-loop
+  transient in all, plus the block benches.
+- CI's wall time (`bash .ci/run` on a clean clone, empty HOME, 2026-12-22): 33 min, of which
+  `signoff run` took 2002 s for the spec rows, running its benches in parallel on the machine's
+  8 cores; the drift decks (six runs in sequence, about 30 min each under that load) set the
+  length. Near the 30 min aimed at; the 120 min limit has a wide margin.
 
-BLOCK_SECTIONS
+## Bias blocks: sibtick_gen, sibtick_kdist, and the K-fit
+
+One mismatch run: kdist_temp, 10 samples at tt.
+
+### What the blocks are
+
+**sibtick_gen.** Q1 (x1) and Q2 (x5, five instances) pnp_05v5_W3p40L3p40. A unit is an lvt PMOS
+2/8 at ~0.56 uA (I_P/4); every branch is 4 (or 1) units with a cascode of lvt 2/2 a unit at VCAS,
+exactly as kdist builds its outputs, so generator and kdist units sit at the same drain voltage.
+Start-up: a latch (XN, YN) that powers up set: while XN is high, MSU5-7 pull VBP, VBT and VCAS
+down; two NMOS in series on the bias diodes VBN and VBM (real current in both branches) pull XN
+below the lvt pull-up MSU2, YN rises and turns MSU2 off: no static current once started.
+OTA_P (NMOS-lvt 16/4 pair, lvt mirror load 2/16, tail I_P/4) forces V(A) = V(E1): dVBE on
+R_BP = 2 units of res_high_po 0.69/18.7 (~18.7 kOhm), I_P = 2.26 uA at 27 C tt. OTA_C (pair 8/4,
+load 1/8, tail I_T/4) forces V(B) = V(E1): VBE on R_BC = 32 units + the TC2 trim, I_T = 2.29 uA at
+code 4. The OTA loads run at the units' current density, so VBP and VBT sit where the units need
+them and the OTAs have no systematic offset. VCAS: lvt diode 0.6/20 fed by I_T/4.
+
+**sibtick_kdist.** Outputs built from the generator's unit, cascoded (lvt 2/2 a unit):
+I_R = 6 I_P/4 + 64 I_T/4 (40.0 uA), I_C = 9.75 I_P/4 + 58.25 I_T/4 + TC1 trim (40.0 uA at code 15;
+the fractions are stacks of 2 and 4 units), IB_INT = 4 I_P/4 (2.25 uA), IB_V2I = 4 I_T/4 (2.29 uA).
+TC1 trim: 5 PTAT bits of 1, 2, 4, 8, 16 x lvt 0.65/20 (0.137 unit each), switched into I_C by
+standard-Vt PMOS. EN steers each cascode drain between its output (NMOS switch, or a transmission
+gate for the IB outputs, which sit at 0.4-1.2 V) and VSS.
+
+Transistor count: sibtick_gen 41 MOS instances (61 devices with multiplicity), 6 PNP, 41
+res_high_po, 2 MIM; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
+
+### Figures
+
+| bench | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gen_loop | pm_ptat_deg | 87.2 | 87.3 | 87.2 |
+| gen_loop | pm_ctat_deg | 78.1 | 71.1 | 83.7 |
+| gen_loop | ugf_ptat_khz / ugf_ctat_khz | 59 / 400 | 58 / 659 | 60 / 183 |
+| gen_loop | err_ptat_mv / err_ctat_mv | 0.027 / 0.086 | 0.033 / 0.064 | 0.045 / 0.141 |
+| gen_start | i_min_ua (I_P, I_T 100 us after a 1 ms ramp) | 2.26 | 1.61 | 1.85 |
+| gen_start | idd_gen_ua (generator, started) | 9.62 | 8.25 | 11.39 |
+| kdist_temp | ir_27_ua / ic_27_ua | 40.02 / 39.98 | 35.78 / 35.69 | 46.09 / 46.11 |
+| kdist_temp | ratio_27 (I_C/I_R, typical codes) | 0.9989 | 0.9974 | 1.0003 |
+| kdist_temp | drift_pct ((I_C/I_R)/R0, -40..125 C, C0 flat) | 0.082 | 0.123 | 0.100 |
+| kdist_temp | vr_m40_v / vr_27_v / vr_125_v | 0.497 / 0.440 / 0.349 | 0.502 / 0.444 / 0.353 | 0.492 / 0.435 / 0.345 |
+| kdist_en | settle_ns (I_C/I_R to 0.05% after EN) | 8.9 | 8.8 | 8.8 |
+| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.2 / 94.2 | 94.3 / 94.3 | 87.6 / 87.6 |
+| kdist_rout | rout_ir_mohm / rout_ic_mohm (0..0.6 V) | 134 / 137 | 82 / 88 | 75 / 72 |
+
+Mismatch, kdist_temp at tt, 10 samples: drift_pct 0.065..0.137% (TC codes fixed), ratio_27 sigma
+0.27%, I_R sigma 0.35 uA. Supply, kdist_temp at tt: ratio_27 0.99889 at 1.62 V and at 1.98 V.
+
+Crossings run once (bench, corner, --at): gen_start at ss_cold --at temp=125: i_min 1.44 uA;
+gen_start at ff_hot --at vdd=1.62: 1.85 uA; gen_loop at ff_hot --at vdd=1.62: pm 87.2 / 83.6 deg,
+at ss_cold --at temp=125: 87.0 / 82.6 deg; kdist_rout at ss_cold --at temp=125: 94 / 90 MOhm, at
+ff_hot --at vdd=1.62: 59 / 52 MOhm; kdist_en at ff_hot --at vdd=1.62: 9.4 ns. The start-up was
+also run (scratch copies of the gen_start deck) with 10 us, 100 us and 10 ms ramps at tt, ss_cold,
+ff_hot, ss_cold at 125 C and tt at 125 C: both branches up every time.
+Passives against transistors (ss with low R) was not run: `--at` does not reach the R corner.
+
+The loop benches open each loop at its OTA by two AC current injections (gen_loop.sp says how):
+the OTA output and the units' gates are one net inside the cell, so a series L cannot be put
+between them from a bench; the two injections give the return ratio at the OTA without changing
+the circuit. Checked once at tt against Middlebrook's double injection at a 0 V source put between
+the OTA outputs and the gates in a copy of the cell: PM 89.7 / 77.2 deg there against 89.3 / 78.1
+deg (with the earlier OTA_P 8/4); below crossover the two differ, so no low-frequency gain is
+printed.
+
+### K-fit (scripts/kfit.tcl)
+
+Run: `tclsh scripts/kfit.tcl tt=tests/cases/kfit/gen_temp_tt.txt ss_cold=tests/cases/kfit/gen_temp_ss_cold.txt ff_hot=tests/cases/kfit/gen_temp_ff_hot.txt`,
+on the gen_temp runs at tt, ss_cold and ff_hot (the tables in tests/cases/kfit/). C0 flat: the
+front end's C0(T) table was not there yet, so C0's off-state junction share is not in the fit.
+
+| output | value |
+|---|---|
+| PTAT share of I_R, of I_C at 27 C (a, b) | 0.0871, 0.1697 |
+| K_RP, K_RC, K_CP, K_CC (in I_P, I_T) | 1.543, 15.949, 3.007, 14.505 |
+| units: N_RP, N_RC, N_CP, N_CC | 6, 64, 9.75, 58.25 |
+| typical TC1 code, TC2 code | 15, 4 |
+| drift of the exact fit / of the realised mirrors (model) | 0.083% / 0.068% |
+| I_C/I_R at 27 C (model) | 0.9996 |
+| TC1 step, range from the typical code | 10.2 ppm/K, -158 / +158 ppm/K |
+| ss_cold, ff_hot best codes with these mirrors | (15, 3), (14, 0) |
+| drift at the typical codes: ss_cold, ff_hot (model) | 0.079%, 0.066% |
+
+The transistor bench (kdist_temp) gives 0.082% at tt, against the model's 0.068%: the stacks and
+the trim device are not exact fractions of a unit.
+
+**TC2 trim.** R_BC = 32 + (7 - code)/4 units: a step of 1/4 unit (0.76% of I_T), range 5.0% of
+I_T. The corners' optimal PTAT share of I_R spans a = 0.0858..0.0882, which needs an I_T range of
+3.0%; the trim covers it with 1.7x, since C0's junction share (its own TC) is not in the fit yet. With the kit's models the TC2 trim moves the drift by less than 0.01% over its range
+(TC2 of I_C/I_R changes by ~0.004 ppm/K^2 a code), so its typical optimum is flat: the script
+takes codes within 0.002 %-points of the least drift as equal and keeps the one nearest the middle;
+the corners' best TC2 codes (3 at ss_cold, 0 at ff_hot) move their drift by 0.02% or less.
+
+### Design failures met (cause, fix)
+
+1. **No headroom for the OTAs with standard-Vt units.** At ss -40 C 1.62 V a pfet unit needs
+   VSG 1.26 V (VBP 0.36 V) and at ff 125 C the NMOS-input tail sat at 0.03 V. Fix: lvt PMOS units
+   (VBP >= 0.7 V at ss_cold) and an lvt NMOS input pair.
+2. **CTAT OTA offset 0.8 mV at ff 125 C** with its tail from the PTAT bias: the load current did
+   not follow I_T. Fix: tail from I_T/4 (VBM), loads at the units' density: 0.14 mV.
+3. **OTA_C phase margin 52 deg at ss_cold** after both OTAs were doubled for matching: the mirror
+   pole (2/16 loads) came down to ~0.5 MHz, at the CTAT loop's crossover (R_BC makes that loop
+   7-11x faster than the PTAT loop). Fix: only OTA_P doubled (its offset lands on dVBE); OTA_C
+   kept at 8/4 and 1/8: 71 deg.
+4. **TC1 trim range short.** A 1/8-unit LSB gave 9.4 ppm/K a step, +-145 ppm/K. Fix: I_P raised
+   to 2.25 uA (R_BP 18.7 kOhm) and an LSB device lvt 0.65/20 = 0.137 unit (+-4.5% over process):
+   10.2 ppm/K, +-158 ppm/K.
+5. **Trim bit switches leaking at 125 C.** lvt switches leaked ~0.1 uA into I_C (drift 0.24% at
+   code 15, 0.69% at 16). Fix: standard-Vt bit switches (0.09% and monotonic in code).
+6. **EN kicked the bias lines.** Switching the kdist units off and on moved their gate charge:
+   VBP dropped 36 mV at EN and I_C/I_R took > 2 us to recover. Fix: EN steers the cascode drains
+   between output and VSS; the units stay in saturation: 8.9 ns. Cost: the outputs' current
+   flows in standby (94 uA with EN low at tt).
+7. **Trapezoidal ringing** on the ideal-source probe currents in kdist_en (a +-1% limit cycle
+   that is not in the circuit). Fix: Gear integration in that bench.
+8. **Output resistance 8 MOhm at ss_cold**: units at the edge of saturation (VSD 0.32 V, VDSAT
+   0.22 V). Fix: VCAS diode at 1/8 of a unit's W/L, cascodes 2/2: 82 MOhm. Then at ss, 125 C,
+   1.62 V VCAS fell to 0.08 V and the cascodes left saturation (16 MOhm): VCAS diode now fed by
+   I_T/4 (CTAT) and 0.6/20: >= 52 MOhm at every corner and crossing run.
+9. **Start-up.** (a) The operating point found the injected state: the pull-down beat the sense.
+   (b) A latch with a weak standard-Vt pull-up was set to "started" during the 1 ms ramp by the
+   sense devices' leakage; with capacitors to set it, it released at VDD 0.65 V with VCAS high,
+   the cascodes off and no current anywhere. Sensing the real branch currents (VBN, VBM) and
+   pulling VCAS down too fixed tt and the corners, but at ss, 125 C, 1.62 V the latch still
+   released early (leakage beat the capacitive setting on a slow ramp) and the CTAT branch stayed
+   off. (c) A non-latching version (always-on 0.5/120 pull-up) started everywhere but drew
+   50-130 nA. Fix: the latch again, with its pull-up lvt (0.45/120): at 0.6 V and 125 C it still
+   beats the sense leakage, at full supply it is far below the sense current, and it turns off
+   once started.
+
+### Open items
+
+- Standby current with EN low is the full 94 uA at tt (steering keeps the bias lines still).
+- Mismatch: one 10-sample run (above). OTA_P offset is estimated at ~1.1 mV sigma (16/4 pair,
+  2/16 loads), 2.6% of I_P; chopping is later work.
+- C0(T) from the front end's c0 bench is not in the fit; R0 is taken as one res_high_po 1.41/46.5.
+- Generator 11.4 uA at ff_hot (budget 12 uA), 9.6 uA at tt.
+
+## Front end: sibtick_rc, sibtick_c0, sibtick_phase
+
+
+### The blocks and their sizes
+
+**sibtick_rc** (12 MOS, 4 res_high_po, 1 MIM).
+- R0: 2 x res_high_po 1.41/23.1 in series, 11.20 kOhm at 27 C (heads included). With I_R = 40 uA,
+  V_R = 0.448 V. The value was chosen to centre the C0 bracket (below): 32 MHz at tt falls at code
+  180. Two equal segments for a folded layout; w 1.41 keeps the TC-free heads near 4% of R0.
+- Steering: MCH (IC to VC, gate PHI_CH) and MDU (IC to the dump node, gate PHI_CHB), both
+  nfet_01v8_lvt 2/0.35. L 0.35 because the lvt device at L 0.15 has Vth 0.79 V at ss, -40 C with
+  0.53 V on its source (0.30 V overdrive at 1.62 V); at L 0.35 it is 0.71 V (0.38 V). The drop at
+  40 uA is 46 mV at tt, 64 mV at ss_cold. Make-before-break needs no skewed drivers: the switch to
+  the lower node (VC at 0 when PHI_CH opens; the dump node, decayed to 0 during PHI_CH, when it
+  closes) turns on first at the crossing of the two phases.
+- Dump resistor RD: res_high_po 0.35/10.3, 11.2 kOhm like R0, narrowest width for the least
+  capacitance on the dump node. IC then sits at V_R + drop both when dumping and at the end of
+  PHI_CH (so the charge of IC's own capacitance returns within the frame) and stays below 0.6 V
+  at ss, -40 C.
+- Discharge: MDS nfet_01v8 10/0.15 (4 fingers), ~45 Ohm at tt. Its half-size dummy MDD (5/0.15,
+  drain and source on VC, gate on the complement) takes back MDS's channel charge and overlap kick.
+  MDS's gate comes from a local NAND of PHI_DSCH and a copy delayed by res_high_po 0.35/30 into a
+  5.5 um MIM: MDS closes with PHI_DSCH and opens 1.9 ns after it falls (2.9 ns at ss_cold, 1.4 ns
+  at ff_hot), after the ties of sibtick_c0 (see failure 3).
+
+**sibtick_c0** (515 MIM, 73 MOS instances with the code gate).
+- Unit: cap_mim_m3_1 2.0 x 2.0 um, 9.245 fF (kit's law: +21.6% / -18.7% at the cap corners). Bit i
+  is 2^i units, each unit its own instance (own mismatch draw; xschem instance arrays).
+- Fixed part: 4 plates 20.85 x 20.85 um (882 fF each, +12.5% / -12.3% at the corners).
+- Bottom plates (c1) of a bit go to VSS by a transmission gate of 2^i unit switches (NMOS 0.42/0.3,
+  PMOS 0.42/0.15, m = 2^i; L 0.3 leaks a third of L 0.15 off the floating plate at 125 C); an
+  inverter per bit gives the PMOS gate. The PMOS half of a TG at the VSS end conducts little
+  (|Vth| ~1 V cold with both ends near 0 V); it is kept as the specification asks, and its
+  n-well junction is part of C_p (and moves C(178) by 0.025% from 1.62 to 1.98 V).
+- Ties: per bit, max(1, 2^i/16) NMOS 0.42/0.3 gated by PHI_DSCH (35 in all) ground the off
+  bottom plates in every PHI_DSCH; 2^i less that number of equal devices with their gate on VSS
+  make the tie junctions binary too (see failure 4). Estimated wire loads: 5 fF on VC and 0.3 fF a
+  unit on each bit's bottom-plate net (met3 plates and straps).
+- Code gate (added in the whole loop, failure 3 of the whole loop): each CODE[i] pin reaches its
+  bit's switch gates through one minimum transmission gate (NMOS 0.42/0.15, PMOS 0.42/0.15) that
+  is open only during PHI_DSCH, into a node CF[i] that holds the bit in between; one inverter
+  gives PHI_DSCH's complement. A code written at any time thus lands in the next discharge,
+  never while I_C charges C0. While EN is low PHI_DSCH is high and the gate is transparent.
+  20 transistors.
+
+**sibtick_phase**, second cut (17 cells, 180 transistors; the first cut had 23 cells and 293): 3
+flip-flops (b0, and u0 twice: PHI_CH and PHI_CHB), 3 latches, 11 gates. The state is
+s = 2*G(u) + b0 as in the first cut: b0 is the binary LSB and CLK_OUT, u a 2-bit Gray (Johnson)
+count that steps on the rising edges that leave an odd state; all 8 codes lie on the cycle.
+- Count: the next Gray value (m0 = !u1, m1 = u0) is taken by two master latches open while CK64
+  is low in an odd state, gated by gm = !CK64 & b0 (one nor2; b0 is steady while CK64 is low) in
+  place of a multiplexer per bit. u0 is clocked from m0 into the PHI_CH flip-flop (and !m0 into
+  the PHI_CHB one), u1 from m1 into a latch open while CK64 is high.
+- Decodes: a master is u advanced by half a period (m0 rises at the falling edge in s1, m1 falls
+  at the one in s7), so the first cut's two falling-edge flip-flops go: PHI_DSCH = !m1 & !m0 & !gm
+  (starts and ends one gate after CK64, as gm falls and rises), PHI_INT = m1 & !u0. The masters
+  change only while gm holds PHI_DSCH low, u0 only on rising edges: no decode input changes with
+  another, no glitch. The master-slave order needs no skew control: gm falls at the NOR's NMOS
+  threshold of a rising CK64, before the clock inverters of u1's latch and the flip-flops switch,
+  and rises at its series-PMOS threshold of a falling one, after u1's latch has closed.
+- PHI_CH and PHI_CHB: two dfrtp_1 on the same edge, D = m0 and !m0 settled half a period before.
+  PHI_CHB carries its steering switch alone, PHI_CH also m1's D and the PHI_INT decode (~3 fF):
+  at the close of the window PHI_CHB crosses mid-supply 14-17 ps before PHI_CH (tt, ff_hot;
+  3 ps after it at ss_cold), the first cut's edges to within 5 ps (failure 13).
+- EN low: every latch and flip-flop reset: state 0 (PHI_DSCH, PHI_XFER high), PHI_CH and PHI_CHB
+  low (both steering switches open; I_C is off then), PHI_INT and CLK_OUT low.
+- Drivers: one cell a port, strength 1 for the phases (each integrator phase drives two switch
+  gates, 1-2 fF of gate charge measured, and its wire; the bench keeps 60 fF, into which PHI_INT
+  rises in 0.96 ns and falls in 0.38 ns at tt, 10-90%, where the first cut's nor3b_2 took 1.56 and
+  0.21 ns), inv_1 for PHI_DSCH (39 fF of gates measured, plus wire: 0.8 ns rise, 0.3 ns fall; the
+  first cut's clkinv_1 0.5 and 0.55 ns), strength 2 for CLK_OUT (clkbuf_4 input, 20 fF, wire).
+  PHI_DSCH and PHI_XFER come from a lightly loaded copy of PHI_XFERB, so the end of the discharge
+  does not wait on the integrator's load.
+- Kit cells are instantiated in the RTL for the clock gate gm, the decodes and the drivers
+  (synthesis merged PHI_DSCH and PHI_XFER into one function, built the complements from two-stage
+  and/or gates and would load PHI_CH or PHI_CHB as it found); the flip-flops, latches and their
+  inverters are synthesized.
+- No clock buffer on CK64: with loop-like 0.3 ns CK64 edges (the whole loop gives 0.27 ns at tt,
+  0.29 ns at ss_cold, 10-90%) a clkbuf_1 moved the window by 1.3-3.6 ps at reltol 1e-4, and the
+  latch order holds with 0.5 ns edges at every corner (phase_timing, _125s); it would cost four
+  transistors and a gate delay on every phase.
+- Simulation cost at tt, reltol 1e-4, 0.1 ns steps, one thread (the whole-loop setting), the two
+  cuts run side by side on the shared machine: the phase logic alone (CK64 64 MHz from an
+  inverter, output loads as capacitors) 19.0 s a microsecond of transient against 33.6 s (-43%,
+  with 1.6% more Newton iterations); the whole loop (benches/loop_fixture.spice, first 1.1 us)
+  48.1 s a microsecond against 59.1 s (-19%).
+
+### Design failures met (cause, fix)
+
+1. Steering overdrive. lvt 2/0.15 left 0.30 V of overdrive at ss, -40 C with 0.53 V on the
+   source (Vth 0.79 V, body effect). Fix: L 0.35 (Vth 0.71 V): 0.38 V (ov_ch_mv 377 at ss_cold).
+2. Discharge-switch injection. A 5 um MDS left -1.2 mV on 4.3 pF (0.27% of V_R) when it opened,
+   0.3 mV more at 1.98 V than at 1.62 V. Fix: half-size dummy on the complement, one inverter
+   later: +10 to +16 uV over 1.62-1.98 V in a test with 4.3 pF.
+3. Tie kick. The ties open with PHI_DSCH and kick their channel charge onto the off bottom plates,
+   which couple it into VC through the units (2^i u in series): -2.6 mV at code 0 with 35 ties,
+   -1.3 mV at 178, varying with the supply. Holding VC afterwards lets the floating plates keep the
+   charge without moving V_C (the VC trajectory does not depend on that charge, to first order).
+   Fix: MDS held 1.4-2.9 ns after PHI_DSCH falls (RC delay and NAND in sibtick_rc). V_C after
+   PHI_DSCH is now +0.16 to +0.23 mV at code 178 (ped_uv), at every corner.
+4. Non-binary ties. Ties of max(1, 2^i/16) devices made the low bits' C_p larger than binary
+   (three devices too many below bit 4): step 0.212% at code 0 > 0.2%. Fix: tie-sized devices with
+   their gate on VSS fill every bit to 2^i: weights within 0.25% of binary (bit 8 = 256.6 LSB).
+5. Off plates to VC instead of floating (tried, not kept). Switching a clear bit's bottom plates
+   to VC removes the floating node, the ties and the kick, but the on switch's gate-channel
+   capacitance (~1 fF a unit) then couples VC to the gate drivers: their finite impedance made the
+   upper bits heavy (bit 8 = 259.2 LSB, a 3 LSB step at 255 -> 256) and VDD couples into VC.
+6. Discharge residue at code 0. In PHI_DSCH the off plates discharge in series with MDS and the
+   ties, tau = (R_MDS + R_ties) x 4.7 pF, 3.3 ns with a 5 um MDS and 13 ties: 2300 ppm of V_C at the
+   end of a 12.5 ns PHI_DSCH. Fix: MDS 10 um and 35 ties: 14 ppm at tt, 71 ppm at ss_cold
+   (T = 8.33 ns at both).
+7. Window offset from the IC node. With the dump at V_R and IC at V_R + drop at the end of PHI_CH,
+   the charge of IC's capacitance (20 fF assumed for the cascode drain and wire) does not return;
+   a dump 12.4 kOhm (R0 plus the switch) nearly nulled the offset but put IC at 0.65 V at
+   ss_cold, beyond the 0.6 V that I_C's source needs. RD = R0 was kept: the window offset is then
+   -34 to -41 ps at lock (rc figures). A larger steering switch (4 um) was tried for less drop and
+   made the offset worse (-78 ps at tt, -111 ps at ff_hot: more channel charge).
+8. Bench faults found by the bench's own checks: the code 178 copy was wired as 177 (the sum of
+   one-hot increments missed the direct copy by 0.13%; 0.03% once mended); the window measured as
+   charge into sibtick_c0 alone left out sibtick_rc's own VC capacitance (a false -165 ps): the
+   window is now taken against a reference copy that takes I_C for exactly 4 T.
+9. Phase logic size. The first netlist (binary counter with registered decodes, 9 flip-flops,
+   strength-4 drivers: 397 transistors) cost 21.5 s a microsecond. Gray-coded upper state bits,
+   7 flip-flops and strength 1-2 drivers: 293 transistors, 11.2 s a microsecond.
+10. Synthesis. Yosys shared the PHI_CH flip-flop with u[0] (equal next state after enable
+    extraction), which loaded PHI_CH with the counter logic; ch is written as a toggle of itself.
+    read_slang put EN first in the port list; the script reads the source with read_verilog -sv.
+
+11. Second cut, latches for PHI_CH and PHI_CHB (167 transistors, tried, not kept). All of u in
+    latches, PHI_CH and PHI_CHB on two slave dlrtp_1: a dlrtp's output rises 130 ps slower than it
+    falls (the slave node charges through a clocked stack with a 0.36 um PMOS), so each crossing
+    broke (both steering switches open): cross_v 0.30 V (nearest sample), PHI_CH 83 ps short at
+    tt. Latches holding the complements, each followed by a nor2 with the EN gate (177
+    transistors): 0.67 V, IC up to 0.585 V. Fix: two dfrtp_1 (0.95 V by the same measure, as the
+    first cut; 1.02 V interpolated).
+12. Second cut, end of the discharge late (175 transistors). PHI_DSCH ended on m0's slow rising
+    output, and PHI_DSCH hung behind PHI_XFERB's 60 fF on an inv_1: it fell 0.75 ns later than in
+    the first cut (dsch_t 1.54 T, gap_ch_t at 125 MHz 0.35 T at tt). sibtick_rc then released VC
+    later and rc_window read V0 (at 16.85 T) before the pedestal had settled: the window read
+    +25 ps at ss_cold and -69 ps at ff_hot with V_C at the end within 0.04 mV of the first cut's.
+    Fix: gm in the PHI_DSCH decode (it ends one gate after CK64) and PHI_DSCH from a light copy of
+    PHI_XFERB: dsch_t 1.492 T at tt, gap_ch_t 0.47-0.48 T at 125 MHz at every corner.
+13. Second cut, window lost to the load on PHI_CHB (179 transistors). With the PHI_INT decode on
+    PHI_CHB (a nand2) and m1's D on PHI_CH, the window that C0 sees was 9 ps shorter at tt and
+    11 ps at ff_hot (-49.6 and -56.9 ps at reltol 1e-4, beyond the row at ff_hot). The steering
+    leaks charge when PHI_CHB rises late against a falling PHI_CH at the close; +5 fF on PHI_CHB
+    cost 26 ps, +5 fF on PHI_CH gained 7 ps (default reltol). The first cut had an inverter on
+    PHI_CH and none on PHI_CHB (its notes said no other load), which put its PHI_CHB 17 ps ahead
+    at the close. Fix: the PHI_INT decode takes u0 from PHI_CH (and2b), PHI_CHB carries no logic:
+    the window is within 1.5 ps of the first cut's at tt and ff_hot and 4.3 ps shorter at ss_cold
+    (reltol 1e-4).
+14. Numerical noise of the window figure. At ngspice's default reltol the window of rc_window
+    moves by up to 7 ps with the time-step sequence (the same netlist read -38 ps in a copy with
+    fewer chains and -45 ps in the bench at ff_hot). At reltol 1e-4 (scratch copies of the bench,
+    chain a against r1) the first and second cuts read -40.0 / -40.8 ps at tt, -26.7 / -31.0 ps at
+    ss_cold, -47.0 / -45.5 ps at ff_hot: both stand 3-5 ps inside the row at ff_hot.
+15. Synthesis of the output stage (second cut). From plain RTL (the latch variant of failure 11),
+    abc gave and2/nand2 and or2/nor2 pairs for the phases and their complements, a buf_2 for the
+    second of two equal ports and a nor2b for gm with its own inverter on b0; these cells are now
+    instantiated. clkinv cells are barred from abc (three devices where inv_1 has two).
+
+### sibtick_c0 figures (benches/c0.sp)
+
+C is measured as charge over voltage from V0 to V_C = 0.45 V with the switches in place (the
+reason: an off plate floats, so an operating point does not know its voltage), all 512 codes from
+code 0 and the nine one-hot copies (the sum checked against copies at 511 and 178).
+
+| corner | C(0) pF | C(511) pF | C(178) pF | step max % | step min % | off share at 178 % | code for 32 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 4.124 | 8.277 | 5.569 | 0.197 | 0.098 | 6.67 | 180 |
+| ss_cold | 4.607 | 9.737 | 6.393 | 0.217 | 0.103 | 6.23 | 33 |
+| ff_hot | 3.666 | 6.977 | 4.819 | 0.176 | 0.093 | 7.16 | 439 |
+
+The LSB is 8.11 fF at tt (u - C_p: C_p = 1.14 fF a unit). The step is monotonic at every corner;
+the 0.2% step holds at tt (the row), 0.217% at ss_cold where the unit grows more than the plates.
+
+### Bracket by the kit's law
+
+f = 2/(R0 C) with I_C/I_R = 1 and R0 taken back to 27 C (the bias TC cancels R0's TC):
+
+| case | f | row | margin to row | margin after 0.8% drift allowance |
+|---|---|---|---|---|
+| code 0, ss_cold, -40 C | 34.30 MHz | >= 33.6 | 2.1% | 1.3% |
+| code 0, ss_cold at 125 C | 34.25 MHz | >= 33.6 | 1.9% | 1.1% |
+| code 511, ff_hot, 125 C | 29.85 MHz | <= 30.4 | 1.8% | 1.0% |
+| code 511, ff_hot at -40 C | 29.74 MHz | <= 30.4 | 2.2% | 1.4% |
+
+The step row (0.2% at tt) limits the range: C(0) is set to 0.197% of one LSB, and R0 then splits
+the margin between the two ends.
+
+### Plate memory (benches/rc_memory.sp)
+
+Two front ends on one sibtick_phase at 64 MHz: R at code 178 throughout; T at 242 (bit 6 set)
+until mid-PHI_INT of frame 1, where bit 6's pin is cleared with V_C high, then 178. The code gate
+passes the change at the next PHI_DSCH, whose start still finds V_C high: bit 6's switch opens
+with its plates charged, and only the ties take the charge away. Largest |V_C/V_C(R) - 1| at
+mid-PHI_INT of frames 2-4 (row `c0_memory`, at most 100 ppm): 0.67 ppm at tt, 0.40 ppm at ss_cold, 21.4 ppm at ff_hot (CI run of 2026-12-22). Before the code gate,
+a third copy with sibtick_c0's PHI_DSCH pin on VSS (ties held off) showed 3757 ppm at tt,
+1809 ppm at ss_cold and 2600 ppm at ff_hot with bit 6 cleared at V_C 0.41, 0.36 and 0.48 V; that
+copy was dropped, since PHI_DSCH now also opens the code gate and cannot be held off alone.
+
+### sibtick_rc figures (benches/rc_window.sp)
+
+The window that C0 sees is measured against a reference copy that takes I_C for exactly 4 T
+(same VC capacitance and pedestal) and carried to the lock level V_C = V_R along its slope
+(-0.83 ps/mV: mostly IC's capacitance, 20 fF assumed for the cascoded source's drain and wire).
+Headroom figures are at the plan's V_R (0.45 V at 27 C, 0.53 V at -40 C, 0.36 V at 125 C) with
+I_C = I_R = V_R/R0.
+
+| corner | window at lock, with phase logic | rc alone | overdrive of MCH | IC top at lock | residue code 511, T 15.6 ns | residue code 0, T 8.33 ns | V_C after PHI_DSCH |
+|---|---|---|---|---|---|---|---|
+| tt | -34 ps | -50 ps | 732 mV | 0.497 V | < 0.01 ppm | 14 ppm | +202 uV |
+| ss_cold | -34 ps | -39 ps | 377 mV | 0.599 V | < 0.01 ppm | 71 ppm | +164 uV |
+| ff_hot | -41 ps | -61 ps | 1127 mV | 0.410 V | 0.07 ppm | 3.4 ppm | +234 uV |
+
+The offset is negative and nearly the same at every corner (7 ps spread, 0.01% of 62.5 ns), and
+does not change with T at a given V_C (-5.9 ps at 15.6 ns and -6.8 ps at 12.5 ns in a test with the
+earlier 12.4 kOhm dump). The rows hold it within 50 ps, the residue below 100 ppm, the overdrive
+above 350 mV and IC below 0.6 V. Margins are thin at ss_cold: IC tops at 0.599 V (the end of
+PHI_CH: V_R 0.53 V plus a 69 mV drop), the overdrive is 377 mV. The code-0 residue test uses the
+fastest frame of the range (T = 8.33 ns) at every corner, where ss_cold's code 0 locks near
+T = 14.6 ns: it is conservative there.
+
+### sibtick_phase figures (benches/phase_timing.sp, tests/phase.test)
+
+Icarus: tests/phase_tb.sv checks all eight outputs in both halves of every CK64 period against
+the frame table through three mid-frame resets (EN rising twice while CK64 is low, twice while it
+is high, once after a 3 ns drop), then overwrites every storage element with random values eight
+times and checks two frames after one frame of recovery (795 checks, exits non-zero on a miss;
+the kit's functional models stand for the instantiated cells). Eight slips planted in the RTL
+(polarities, the gate gm, the decode inputs, reset values) and one in the bench's resync were each
+caught.
+
+Second cut on transistors (phase_timing; the copy with 0.5 ns CK64 edges has lumped loads);
+cross_v is the crossing of PHI_CH falling and PHI_CHB rising at the close, interpolated:
+
+| corner | CK64 | PHI_CH width | CH width error | PHI_CHB low width error | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | cross_v | glitches |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 64 MHz | 3.9994 T | -9 ps | -5 ps | 1.492 T | 1.486 T | 0.489 T | 0.496 T | 50.02% | 1.02 V | 0 |
+| tt | 125 MHz | 3.9992 T | -6 ps | -3 ps | 1.485 T | 1.473 T | 0.478 T | 0.492 T | 50.03% | 1.01 V | 0 |
+| tt | 125 MHz, 0.5 ns edges | 3.9968 T | -26 ps | +16 ps | 1.484 T | 1.477 T | 0.482 T | 0.487 T | 50.02% | 0.85 V | 0 |
+| ss_cold | 64 MHz | 3.9991 T | -15 ps | -2 ps | 1.481 T | 1.470 T | 0.485 T | 0.500 T | 50.02% | 0.89 V | 0 |
+| ss_cold | 125 MHz | 3.9985 T | -12 ps | -1 ps | 1.463 T | 1.440 T | 0.470 T | 0.499 T | 50.04% | 0.89 V | 0 |
+| ss_cold | 125 MHz, 0.5 ns edges | 3.9926 T | -59 ps | +42 ps | 1.456 T | 1.442 T | 0.480 T | 0.498 T | 50.02% | 0.71 V | 0 |
+| ff_hot | 64 MHz | 3.9986 T | -22 ps | +5 ps | 1.492 T | 1.488 T | 0.491 T | 0.499 T | 49.96% | 1.05 V | 0 |
+| ff_hot | 125 MHz | 3.9975 T | -20 ps | +7 ps | 1.485 T | 1.475 T | 0.482 T | 0.498 T | 49.93% | 1.03 V | 0 |
+| ff_hot | 125 MHz, 0.5 ns edges | 3.9955 T | -36 ps | +26 ps | 1.486 T | 1.478 T | 0.486 T | 0.492 T | 49.91% | 0.86 V | 0 |
+
+The first cut through the same bench (same rc and c0), for comparison:
+
+| corner | CK64 | CH width error | PHI_CHB low width error | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | cross_v | glitches |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 64 MHz | -12 ps | -4 ps | 1.493 T | 1.454 T | 0.454 T | 0.545 T | 49.95% | 1.01 V | 0 |
+| tt | 125 MHz | -10 ps | -3 ps | 1.486 T | 1.411 T | 0.411 T | 0.589 T | 49.90% | 1.01 V | 0 |
+| tt | 125 MHz, 0.5 ns edges | -29 ps | +16 ps | 1.481 T | 1.417 T | 0.419 T | 0.583 T | 49.90% | 0.85 V | 0 |
+| ss_cold | 64 MHz | -19 ps | -3 ps | 1.486 T | 1.406 T | 0.423 T | 0.581 T | 49.90% | 0.89 V | 0 |
+| ss_cold | 125 MHz | -16 ps | -2 ps | 1.472 T | 1.316 T | 0.350 T | 0.657 T | 49.81% | 0.89 V | 0 |
+| ss_cold | 125 MHz, 0.5 ns edges | -64 ps | +41 ps | 1.461 T | 1.322 T | 0.364 T | 0.654 T | 49.79% | 0.70 V | 0 |
+| ff_hot | 64 MHz | -26 ps | +7 ps | 1.500 T | 1.470 T | 0.463 T | 0.531 T | 49.89% | 1.02 V | 0 |
+| ff_hot | 125 MHz | -24 ps | +9 ps | 1.500 T | 1.442 T | 0.429 T | 0.561 T | 49.79% | 1.02 V | 0 |
+| ff_hot | 125 MHz, 0.5 ns edges | -41 ps | +28 ps | 1.497 T | 1.446 T | 0.436 T | 0.555 T | 49.76% | 0.85 V | 0 |
+
+PHI_INT now ends one latch delay after the falling edge in s7, as PHI_DSCH does in s1: both
+phases are within 0.06 T of 1.5 T at every corner (the first cut's PHI_INT was 1.32 T at ss_cold,
+125 MHz) and the non-overlap DSCH-CH is 0.47 T or more at 125 MHz (row phase_gap: 0.3 T). A slow
+CK64 edge widens the gap between the rising and falling outputs of a dfrtp (PHI_CH 59 ps short
+at ss_cold with 0.5 ns edges, the first cut 64 ps); the window opens and closes on rising edges
+of equal flip-flops, and rc_window scratch runs with 0.3 ns edges moved it by under 2 ps.
+
+The front end with the second cut (rc_window, default reltol; row rc_window within 50 ps):
+
+| corner | window at lock | ped_uv | ic_max_v | res0_ppm | first cut, window at lock |
+|---|---|---|---|---|---|
+| tt | -34.2 ps | +193 uV | 0.543 V | 14.3 | -34.3 ps |
+| ss_cold | -34.8 ps | +161 uV | 0.541 V | 71.9 | -34 ps |
+| ff_hot | -45.2 ps | +216 uV | 0.603 V | 4.5 | -41 ps |
+
+At reltol 1e-4 (failure 14) the two cuts agree within 1.5 ps at tt and ff_hot (-40.8 against
+-40.0 ps, -45.5 against -47.0 ps) and the second is 4.3 ps shorter at ss_cold (-31.0 against
+-26.7 ps). rc_memory with the second cut: 0.67 ppm at tt, 0.40 at ss_cold, 21.4 at ff_hot (the
+first cut 0.37 and 17.0 ppm at tt and ff_hot in the current bench; row 100 ppm).
+
+### Not done
+
+- No mismatch samples, no crossings (ss with low passives, ff with high), no layout.
+- The integrator's sampling capacitor is not on VC in these block benches (the whole loop has it).
+- Phase logic: no static timing of the latches (their order is argued from thresholds in the RTL
+  and checked on transistors with 0.5 ns clock edges at the three corners); no layout, so PHI_CH
+  and PHI_CHB carry estimated wire only, and the window moves by about 5 ps per fF on PHI_CHB
+  (at ff_hot the window reads -45 ps against the row's 50 ps).
+
+## Loop blocks: sibtick_int, sibtick_v2i, sibtick_vco
+
+Benches: int_loop (.ac, phase margin), int_xfer (preset, transfer, lock-point offset), vco_tune (f against VCTRL, K'), vco_floor (floor start).
+
+### sibtick_vco (44 MOS, 8 MIM)
+- Four differential stages. Each stage: one lvt PMOS starve source MS (20/1, a 1:1 copy of the
+  IVCO diode MPD), two main inverters (lvt PMOS 1/0.35, NMOS 0.6/0.15) and two cross-coupled
+  inverters at minimum size (0.42), all fed from the stage's starved node T; a 3 x 3 um MIM
+  (~22 fF, about 60% of the node capacitance) on each output, so the frequency follows the MIM
+  corner as C0 does.
+- Starve devices and diode are lvt 20/1: at ss_cold the diode drops <= 0.82 V, leaving the V-to-I
+  drain above VCTRL - Vth; L = 1 because at L = 0.5 the copies ran far above the diode at ff_hot
+  (the diode sits at VSD ~0.2 V in weak inversion, the copies at ~1 V: DIBL).
+- EN low: MPEN pulls IVCO to VDD (starve off), the NMOS foot MNFT (10/0.15) opens, and MPK pulls
+  OP4 high, so the ring starts differential and no node has a DC path. Measured 0.02-0.18 uA from
+  VDD with EN low (vco_floor, i_off_ua, V2I included).
+- CK64: two inverters on OP4 (the node defined while EN is low). CK64 is high while EN is low.
+
+### sibtick_v2i (4 MOS, 1 resistor)
+- MNV nfet_01v8_lvt 10/1 degenerated by RV = res_high_po 1.41 x 135 um (~31 kOhm): ~0.33 V across
+  RV at the typical lock, so the current follows 1/R like R0. lvt because the regular device left
+  code 0 at ss_cold above the VDD - 0.3 V ceiling.
+- MNC 4/0.15, gate EN: the EN switch, and a cascode for MNV.
+- Floor: IB_V2I (2 uA) into MNFB 2/2, copied 1:1 by MNF into the same node: the ring runs at
+  11.4 MHz (CK64) at ss_cold with MNV off, 18.3 MHz at tt, 29.2 MHz at ff_hot.
+
+### sibtick_int, second cut (48 MOS, 5 MIM, 5 resistors)
+- C_S 12.6 um MIM (~325 fF), C_INT 12.4 um MIM (~318 fF): C_S/C_INT = 1.03 (the first cut and the
+  second cut's first version had C_INT 10.8 um, 1.35: whole-loop failure 5). C_S's top plate SB is
+  the plate whose charge is integrated; its bottom plate SA is driven (VC in INT, VR in XFER).
+- SB has NMOS switches alone (0.84/0.15), to VR in INT (MSB1) and to VINV in XFER (MSB2): both ends
+  sit at V_R in both phases (>= 0.35 V of overdrive at ss, -40 C). The two are equal, so at lock
+  the channel charge each leaves on SB nearly cancels. A half-size dummy MDV on VINV, gated by the
+  local complement of PHI_XFER, gives back the half of MSB2's channel that the OTA would
+  otherwise move within XFER.
+- SA has transmission gates (NMOS 0.84/0.15, lvt PMOS 0.84/0.35), VC swinging well past V_R while
+  the loop acquires. Their gates are made in the cell: GI = PHI_INT OR (PHI_INT delayed), GX the
+  same for PHI_XFER, the delay a res_high_po 0.35/15 into a 5.5 um MIM: SA closes with the phase
+  and opens 0.8 ns (ff, 125 C) to 1.8 ns (ss, -40 C) after SB (bottom-plate order), so its switch
+  charge never reaches SB or VINV. The complements are made locally one inverter after each
+  phase: the phase cell's PHI_XFERB leads PHI_XFER by ~0.5 ns, which fired a complement-driven
+  device before the main switch opened. PHI_INTB and PHI_XFERB reach the cell but are not used.
+- OTA: lvt PMOS input pair 36/0.8 with bodies on the tail (12 uA tail, moderate inversion, gm
+  ~70 uS), folded into an NMOS low-voltage cascode mirror (MN1/MN2 6/2, gates on D1; cascodes 6/1),
+  PMOS cascoded sources on top (6 uA each). Core 24 uA, bias 3 x 1 uA from IB_INT (2 uA into
+  MB0): ~29 uA with IB_INT.
+- The fold nodes sit at VGS of MB2A, an lvt replica of the V-to-I device, so the lowest output
+  (fold node + one Vdsat) sits near the V-to-I cut-off + 0.1 V; the highest is VDD minus the top
+  source and cascode Vdsat. These are the clamps: swing limits of the output stage, without a
+  device that conducts inside the range (failure 4 below).
+- CL (8 um MIM, ~133 fF) from VCTRL to VSS keeps the OTA stable while C_S is away (hold phase
+  margin 63-66 deg, scratch runs with C_INT 10.8 um); smaller than the first cut's 214 fF, so the transfer settles faster.
+- Preset while EN is low: MPP (lvt switch on while EN low) feeds ~250 kOhm into MPD, an lvt diode
+  like the V-to-I device; RP1/RP2 take 0.80 of its VGS to VCTRL through MSV, and MSI holds the
+  inverting node at VSS. When EN rises the OTA holds C_INT's charge, so VCTRL starts at
+  V_R + 0.80 VGS: it tracks the V-to-I threshold (process, temperature) and V_R (which follows
+  VBE, like the lock VCTRL). ~5 uA from VDD while EN is low, none after.
+
+### Figures (schematic)
+
+| bench | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| int_loop | pm_deg (row >= 45) | 81.2 | 86.8 | 79.5 |
+| int_loop | ugf_mhz (transfer) | 15.6 | 13.8 | 16.2 |
+| int_loop | a0_db | 67.4 | 66.8 | 57.1 |
+| int_loop | vos_mv (DC, at the lock VCTRL) | -0.06 | -0.10 | -0.01 |
+| int_loop | beta | 0.46 | 0.47 | 0.45 |
+| int_xfer | vctrl_pre_v (preset, 300 ns after EN) | 0.903 | 0.969 | 0.826 |
+| int_xfer | start_err_pct (VCO vs typical lock) | +10.9 | +1.3 | +22.4 |
+| int_xfer | vos30 / vos64 / vos125_mv (lock-point offset at CK64 30, 64, 125 MHz) | +0.16 / +0.13 / -0.18 | +0.13 / +0.12 / +0.22 | -0.04 / -0.07 / -0.17 |
+| int_xfer | mid125_mv (the same at mid-INT, where the lock proof samples) | -0.40 | +0.25 | -0.48 |
+| int_xfer | eta30 / eta64 / eta125 (share moved in one XFER) | 0.99 / 0.93 / 0.74 | 0.98 / 0.86 / 0.60 | 0.99 / 0.95 / 0.78 |
+| int_xfer | residue_pct at CK64 = 125 MHz | 30 | 47 | 26 |
+| int_xfer | cs_over_ci | 1.032 | 1.032 | 1.032 |
+| vco_tune | vctrl_lock_v | 0.845 | 0.970 | 0.701 |
+| vco_tune | kprime_per_v | 1.78 | 1.71 | 1.92 |
+| vco_tune | i_lock_ua (V2I + VCO) | 59.0 | 48.0 | 72.3 |
+| vco_floor | f_floor_mhz | 18.3 | 11.4 | 29.2 |
+| vco_floor | t_first_ns (first CK64 edge after EN) | 78.6 | 134.1 | 45.3 |
+| vco_floor | i_off_ua (EN low) | 0.03 | 0.02 | 0.18 |
+
+The int rows are the second cut's, run on 2026-12-22 with C_INT 12.4 um (int_loop; int_xfer, whose phases come from
+sibtick_phase on transistors, 18 frames at each CK64). int_xfer at ff, 1.98 V, -40 C (`--at
+temp=-40`, the fast, cold end where the first cut failed the lock proof), with C_INT 10.8 um:
+vos30 / vos64 / vos125 -0.18 / -0.18 / -0.37 mV, mid125 -0.64 mV, eta 1.00 / 0.96 / 0.80.
+
+Preset accuracy: the VCO starts +10.9% (tt), +1.3% (ss_cold), +22.4% (ff_hot) from the typical
+code's lock (the first cut: -3.0, -14.1, +10.5%); the preset tracks the V-to-I threshold and V_R,
+not the supply. The ff_hot start is outside the +-15% aimed at (open item); the settle row, which
+it costs, is met there with a wide margin (whole-loop figures above).
+
+Power at tt: V-to-I + VCO 59 uA at lock (vco_tune), integrator ~29 uA (IB_INT included, from the
+OTA's design currents).
+
+#### VCO tuning (CK64 in MHz at VCTRL, V-to-I + VCO, 30 fF load)
+
+| VCTRL (V) | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 | 1.3 | 1.4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.7 | 27.4 | 37.1 | 47.7 | 58.8 | 70.2 | 81.9 | 93.9 | 105.9 | 118.0 | 130.0 |
+| ss_cold | 11.6 | 13.9 | 19.8 | 27.4 | 35.6 | 44.0 | 52.6 | 61.2 | 69.8 | 78.3 | 84.5 |
+| ff_hot | 41.8 | 54.8 | 69.8 | 85.8 | 102.3 | 119.0 | 135.8 | 152.5 | 168.9 | 184.8 | 200.2 |
+
+Lock VCTRL (typical code / code 0 / code 511): tt 0.845 / 1.037 / 0.654 V; ss_cold 0.970 / 1.173 /
+0.775 V (ceiling VDD - 0.3 = 1.32 V); ff_hot 0.701 / 0.883 / 0.519 V (floor of the output ~0.45 V).
+K' (1/V): tt 1.78 / 1.38 / 2.48; ss_cold 1.71 / 1.28 / 2.45; ff_hot 1.92 / 1.44 / 2.60.
+V-to-I + VCO current at the typical lock: 59 uA (tt), 48 uA (ss_cold), 72 uA (ff_hot).
+
+### Design failures met
+1. VCO at W/L 4/1 starve devices: at ss_cold the diode dropped ~0.97 V, the V-to-I left saturation
+   and the curve flattened at 64 MHz (code 0 needs 67.5 MHz). Fix: 20/1 lvt diode and copies.
+2. At L = 0.5 the starve copies drew several times the diode current at ff_hot (DIBL in weak
+   inversion): ring current 46 uA on a 3 uA floor. Fix: L = 1.
+3. A floating ring output left the CMOS output inverter half on with EN low (40 uA). Fix: NMOS
+   foot switch, kick PMOS on OP4, output taken from OP4.
+4. Source-follower clamps on VCTRL leak exponentially inside the range; any DC current at VCTRL
+   becomes I/gm of lock-point offset (a clamp 70 mV away gave ~17 mV). Fix: the output stage's own
+   swing limits, set by the replica fold-node bias.
+5. Integrator loop: no port cuts it. The closed-loop estimate T = H/(H0 - H) is wrong here (C_S
+   and C_INT feed VR forward into VCTRL). int_loop solves the two-node loop from two AC current
+   injections (VCTRL, VINV) and a bench copy of C_INT.
+6. PMOS low-voltage cascode mirror on top failed at ff_hot (lvt |Vth| ~0.35 V leaves no window for
+   two Vdsat): 2.4 mV systematic offset. Fix: the mirror moved to the NMOS fold (VGS ~0.5-0.8 V).
+7. NMOS cascodes 12/2 put ~140 fF on the fold node (pole ~50 MHz). Fix: 4/1.
+8. Hold phase (C_S away, feedback factor ~0.9) was unstable (PM -41 deg at 100 MHz): VCTRL rang
+   +-0.1 V in transient. Fix: CL on VCTRL; PM in hold 75 deg (scratch).
+9. OTA start-up after EN slews VCTRL up before settling (~50 ns); the preset holds because the
+   inverting node stays inside the rails (no junction takes the charge).
+
+10. First cut of the integrator: lock-point offset at the fast, cold end. The first cut had
+    transmission gates on both plates of C_S, driven by the phase cell's complements, and an 8 uA
+    tail: int_xfer's lock-point offset was -0.88 / -0.40 / -1.38 mV (tt, ss_cold, ff_hot, CK64
+    125 MHz), and in the whole loop at ff, -40 C, code 0 (CK64 113 MHz) V_C - V_R read -2.16 mV at
+    mid-INT, beyond the lock proof's 2 mV (bracket rows without a value). Causes: the switches'
+    channel charge on both plates of C_S and on VINV, PHI_XFERB leading PHI_XFER by ~0.5 ns, and a
+    transfer that left up to 67% of its step unsettled at 125 MHz (the charge still moving at the
+    end of XFER). Fix (second cut above): NMOS switches alone on the integrated plate, equal and
+    opening first; the driven plate opening ~1 ns later from locally delayed phases; a half-size
+    dummy on VINV; local complements; tail 12 uA and CL 133 fF. The offset is now within
+    +-0.37 mV at every corner and at -40 C on the fast corner, and the same bracket run reads
+    0.42 mV at code 0.
+
+### Unmet, open
+- Transfer settling at CK64 = 125 MHz: eta 0.60-0.78 and 26-47% of the XFER step still on VINV at
+  the end of XFER (int_xfer); 0.86-0.95 at 64 MHz. It lowers g at code 0 on the fast corner (the
+  g table) but no longer moves the lock point.
+- A0 at ff_hot 57 dB (67 dB at tt and ss_cold).
+- Preset at ff_hot +22.4% from the typical code's lock (aimed at +-15%).
+- OTA current ~29 uA against the plan's ~8 uA; V-to-I + ring 59 uA at tt. The whole loop is
+  within its power row (whole-loop figures).
+- Lower swing limit vs code 511 at ff_hot: lock at 0.52 V, output floor ~0.45 V: ~70 mV margin.
+- Crossings not run. No mismatch run of these blocks.
+
+## Open items in one place
+
+The rows and parts not met or not built stand in `signoff/pending`, which CI prints. Beyond
+those, seen in these runs and left as they are for now:
+- Standby current with EN low: 94 uA at tt (gen and kdist keep running, their outputs steered to
+  VSS, so that EN does not kick the bias lines).
+- The window offset of the front end is -45 ps at ff_hot against the row's +-50 ps, and it moves
+  by about 5 ps per fF of load on PHI_CHB: the drawn wire must be held to the estimate.
+- IC reaches 0.599 V at ss_cold against the 0.6 V that I_C's cascode needs (row `rc_ic_range`),
+  and the steering overdrive is 377 mV against 350 mV: thin margins at the slow corner.
+- The integrator's transfer leaves 26-47% of its step at CK64 125 MHz (g falls with it at code 0
+  on the fast corner, 0.39), its preset starts the ring 22% fast at ff_hot, and g at the typical
+  code on the fast corner is 0.58, below the plan's 0.6.
+- The phase counter is a binary LSB with a 2-bit Gray (Johnson) upper state, all 8 codes on the
+  cycle, rather than a plain binary count; the plan's requirement (fully decoded, every state
+  legal, reset by EN) holds, as tests/phase.test checks.
+- The drift deck's code for 32 MHz comes from C0's law with one constant from tt, so the trimmed
+  corners run at 32.6-32.7 MHz rather than 32.0 MHz.

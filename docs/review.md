@@ -14,9 +14,9 @@ One row for each finding of the design review of the plan (DR1-DR10), and of its
 | DR6 Railed or frozen loop at the code ends and crossings | A railed loop reads above 33.6 MHz; VCTRL below cut-off stops the ring | VCO range and V-to-I floor current, VCTRL swing limits above cut-off, lock proof on every frequency figure | Bracket rows with the lock proof (a railed run fails rather than reads); the crossings at codes 0 and 511 are not run yet: pending |
 | DR7 Calibration hold and reset | EN reset the SAR; a one-hot phase counter could sit in an illegal state | RST_N resets the SAR; EN resets the analog path and a binary, fully decoded phase counter (2-bit Gray upper state and a binary LSB: all 8 codes on the cycle) | Phase counter: tests/phase.test (Icarus, every state and a mid-frame reset) and the phase_timing bench. The SAR, its logic bench and reset test are not built: pending |
 | DR8 Headroom at ss_cold | V_R following VBE left no headroom for a PMOS input pair and the steering gates at 1.62 V, -40 C | V_R 0.45 V at 27 C (R0 11.2 kOhm), lvt input pairs and lvt current units, NMOS-led lvt steering switches (L 0.35) with 0.38 V overdrive at ss_cold | Rows `lock` and `settle` at ss_cold; project rows `rc_overdrive`, `rc_ic_range`, `bias_rout_ir`, `bias_rout_ic`; the slow-and-cold crossing is not run yet: pending |
-| DR9 CI time | 44 whole-loop runs at 3 min each, and the cal runs, against the 120 min limit | One tt whole-loop run timed on one thread and recorded; temperatures swept inside one deck | Design notes, "Run time and CI" (the run time is over the 3 min budget: what dominates is recorded there) |
+| DR9 CI time | 44 whole-loop runs at 3 min each, and the cal runs, against the 120 min limit | One tt whole-loop run timed on one thread and recorded; temperatures swept inside one deck | Design notes, "Run time and CI": 5.5 min for one tt run on one thread, over the 3 min budget (what dominates is recorded there); 47 whole-loop runs in CI, 33 min of CI wall time |
 | DR10 TC2 trim range | A +-0.5 ppm/K^2 trim moved I_T by +-67% and TC1 past its trim | TC2 trim of 1/4-unit steps of R_BC, range 5.0% of I_T, from the K-fit (the corners need 3.0%) | The K-fit's output in the design notes ("K-fit"); drift row at every corner with one pair of TC codes |
-| R2-1 Switched-off C0 plates float, so the frequency creeps after calibration | A bit cleared while V_C is high leaves its plates charged; the charge leaks away over micro- to milliseconds and moves the junction capacitance | A tie NMOS a bit (gate PHI_DSCH) grounds every off plate in each discharge; the code is also taken into C0 only during PHI_DSCH (a code gate a bit), so no bit changes while I_C charges C0 | Project row `c0_memory` (rc_memory bench: a bit cleared with V_C at 0.41 V; 0.4 ppm against a bit always clear, tt); before the ties the same case showed 1809-3757 ppm |
+| R2-1 Switched-off C0 plates float, so the frequency creeps after calibration | A bit cleared while V_C is high leaves its plates charged; the charge leaks away over micro- to milliseconds and moves the junction capacitance | A tie NMOS a bit (gate PHI_DSCH) grounds every off plate in each discharge; the code is also taken into C0 only during PHI_DSCH (a code gate a bit), so no bit changes while I_C charges C0 | Project row `c0_memory` at every corner (rc_memory bench: a bit cleared with V_C at 0.41 V; 0.67 ppm against a bit always clear at tt, 21 ppm at ff_hot, row 100 ppm); before the ties the same case showed 1809-3757 ppm |
 | R2-2 The REF_CLK watchdog can discard a finished calibration | Nothing limits the watchdog to the search; a REF_CLK that starts late is not said to restart it | Rule for the SAR (not built): the watchdog acts only while DONE is low; when REF_CLK returns the search restarts from the MSB; after DONE, REF_CLK is ignored and CODE held until the next power-up | Not built: pending rows `cal_watchdog_after_done` and `cal_ref_late` (the logic bench must show both) |
 | R2-3 EN falling during the search can leave a wrong code with DONE high | The plan holds CODE across EN but says nothing of a search in progress | Rule for the SAR (not built): EN falling while DONE is low aborts the search; when EN rises, wait for lock and restart from the MSB; CODE is held across EN only after DONE | Not built: pending row `cal_en_abort` (logic bench) |
 | R2-4 Drift and supply rows test slow and fast parts at a code they never use | Both benches used the typical code at every corner, where the off-state share (with its own TC) differs from a trimmed part's | The drift and supply decks first find the code that gives 32 MHz at 27 C (or 1.80 V) at the corner, and hold it through the sweep; TC codes stay at the typical optimum | Rows `drift` and `supply` at every corner. The c0 bench shows the case's size: C at code 0 moves +0.29% from 27 to 125 C, at code 178 +0.13%, at code 511 -0.01% (tt) |
