@@ -3,7 +3,9 @@
 Design failures met, with cause and fix; the K-fit's numbers; the loop gain per corner and code;
 run time and CI. Every figure is from the schematic netlists (xschem with junction areas and
 estimated wire loads; the phase logic synthesized to sky130_fd_sc_hd), simulated in ngspice by
-`signoff sim signoff/sibtick.toml BENCH --corner C` on 2026-12-21, unless it says otherwise.
+`signoff sim signoff/sibtick.toml BENCH --corner C` on 2026-12-21 (the block sections) or by the
+CI run of 2026-12-22 (`signoff run`, the whole loop), unless it says otherwise; figures of cells
+changed since (the integrator) name their run.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 125 C,
 R and C low). Nothing is extracted yet; the real-number model is not built. "Scratch" marks a run
 of a modified copy of a deck, not kept.
@@ -125,12 +127,13 @@ last rows are at code 511, the step ends at 480).
   (`make loop`, with two single-thread block runs beside it). The budget is 3 min: over by 80%.
 - What dominates: the number of time steps and the cost of each. The 0.1 ns step limit and
   reltol 1e-4 are what the lock proof needs (failures 1 and 2), so a 4.1 us run takes at least
-  41,000 steps, each solving 2688 circuit equations with every MOS model evaluated. Of the cost
-  a step, the phase logic (180 transistors of kit cells, switching every CK64 edge) took about
-  40% before its second cut (19 s a microsecond alone against 48 s for the whole loop, trapezoidal
-  rule; front end, below); its second cut saved 19% of the whole loop's time. Gear adds 15-30% over
-  the trapezoidal rule at the same step. The remaining cost is spread over the analog cells
-  (C0's 73 switches and 515 MIM units, the generator's and kdist's mirrors).
+  41,000 steps, each solving 2688 circuit equations with every MOS model evaluated. The phase
+  logic's share is large: run alone (CK64 from an inverter, its loads as capacitors) its second
+  cut costs 19 s a microsecond against 48 s for the whole loop (trapezoidal rule; front end,
+  below), and the second cut (180 transistors, from 293) saved 19% of the whole loop's time. Gear
+  adds 15-30% over the trapezoidal rule at the same step. The rest is spread over the analog
+  cells: C0's switch array (73 MOS instances, multiplicities up to 256) and its 515 MIM units,
+  the generator's and kdist's mirrors.
 - Whole-loop runs in CI: 47 transients (loop 3; bracket 8, two codes at four corner-temperature
   pairs; drift 18, a 2.3 us run to find the corner's code and five temperatures at each of three
   corners; supply 12, the same with three supplies; step 6), about 180 us of whole-loop
