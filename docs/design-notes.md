@@ -450,12 +450,14 @@ code 0 and the nine one-hot copies (the sum checked against copies at 511 and 17
 
 | corner | C(0) pF | C(511) pF | C(178) pF | step max % | step min % | off share at 178 % | code for 32 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 4.124 | 8.277 | 5.569 | 0.197 | 0.098 | 6.67 | 180 |
-| ss_cold | 4.607 | 9.737 | 6.393 | 0.217 | 0.103 | 6.23 | 33 |
-| ff_hot | 3.666 | 6.977 | 4.819 | 0.176 | 0.093 | 7.16 | 439 |
+| tt | 4.116 | 8.277 | 5.564 | 0.197 | 0.098 | 6.58 | 180 |
+| ss_cold | 4.600 | 9.737 | 6.388 | 0.218 | 0.103 | 6.16 | 34 |
+| ff_hot | 3.657 | 6.977 | 4.813 | 0.177 | 0.093 | 7.05 | 439 |
 
-The LSB is 8.11 fF at tt (u - C_p: C_p = 1.14 fF a unit). The step is monotonic at every corner;
-the 0.2% step holds at tt (the row), 0.217% at ss_cold where the unit grows more than the plates.
+From the CI run of 2026-12-22 (with the code gate; the first cut without it read 4.124 / 4.607 /
+3.666 pF at code 0). The LSB is 8.11 fF at tt (u - C_p: C_p = 1.14 fF a unit). The step is
+monotonic at every corner; the 0.2% step holds at tt (the row), 0.218% at ss_cold where the unit
+grows more than the plates.
 
 ### Bracket by the kit's law
 
