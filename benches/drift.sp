@@ -1,7 +1,7 @@
 * drift - locked frequency over -40..125 C against 27 C, at one code, TC codes at the typical
 * optimum, no mismatch
 *
-* The code is the one a calibrated part of this corner holds: a first run of 2.2 us at 27 C with
+* The code is the one a calibrated part of this corner holds: a first run of 2.3 us at 27 C with
 * the typical code (177) measures f over its last 16 cycles, and the code that gives 32 MHz follows
 * from C0's law C(code) = du*(kc0 + code) (kc0 = C(0)/du from the c0 bench). That code is then held
 * over the five temperatures (-40, 0, 27, 85, 125 C). scripts/drift.tcl prints each frequency (with

@@ -13,8 +13,8 @@
 * 1e-3) steps of 0.4 ns across CK64 edges mis-clock the flip-flops and the frame-to-frame numerical
 * noise reaches +-0.5%; at reltol 1e-4 with 0.1 ns steps the trapezoidal rule still spread 8 frames
 * at lock by up to 0.07%. Gear integration at reltol 1e-4 with steps of at most 0.1 ns (tran 0.1n
-* in the decks) halves that noise (sigma 0.005% a frame at tt). Runs recorded in
-* docs/design-notes.md.
+* in the decks) halves that noise (sigma 0.005% a frame at tt). The runs are in the design notes
+* (the whole loop, failures 1 and 2).
 .option reltol=1e-4 method=gear
 
 .func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}

@@ -1,6 +1,6 @@
 * supply - locked frequency at 1.62 and 1.98 V against 1.80 V, at one code
 *
-* The code is the one a calibrated part of this process corner holds: a first run of 2.2 us at
+* The code is the one a calibrated part of this process corner holds: a first run of 2.3 us at
 * 1.80 V with the typical code (177) measures f over its last 16 cycles, and the code that gives
 * 32 MHz follows from C0's law C(code) = du*(kc0 + code) (kc0 = C(0)/du from the c0 bench). That
 * code is then held over the three supplies; the pins follow the supply (every level in the

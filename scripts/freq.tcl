@@ -195,7 +195,8 @@ proc freq::last_at_or_before {sorted x} {
 
 # Options: -step T (overshoot of a code step at T), -clamps {LO HI} (VCTRL clamp levels, V).
 # Returns a dict with f_mhz, settle_us, verr_mv, frames ({t_start t_end f} ...), lock_spread,
-# vctrl_min, vctrl_max and, with -step, overshoot_pct. Fails, naming the reason, without lock.
+# vctrl_min, vctrl_max, t_en (EN's rise, s) and, with -step, overshoot_pct. Fails, naming the
+# reason, without lock.
 proc freq::measure {raw args} {
     variable lock_spread
     variable lock_verr
@@ -301,7 +302,7 @@ proc freq::measure {raw args} {
     }
     set result [dict create f_mhz [expr {$f_final * 1e-6}] settle_us [expr {($t_settle - $t_en) * 1e6}] \
                     verr_mv [expr {1e3 * abs($verr)}] frames $frames lock_spread $spread \
-                    vctrl_min $vmin vctrl_max $vmax]
+                    vctrl_min $vmin vctrl_max $vmax t_en $t_en]
 
     # Step overshoot.
     set ts [dict get $opt -step]

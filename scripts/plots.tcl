@@ -112,7 +112,7 @@ proc plots::settling {rundir outdir} {
     foreach corner {tt ss_cold ff_hot} {
         set raw [freq::read_raw [file join $rundir loop $corner loop.raw]]
         set r [freq::measure $raw]
-        set t_en [lindex [freq::crossings [freq::vector $raw time] [freq::vector $raw v(en)] 0.9 rise] 0]
+        set t_en [dict get $r t_en]
         set pts {}
         foreach fr [dict get $r frames] {
             lassign $fr a b f
