@@ -14,8 +14,8 @@ NETLISTS   := $(ANALOG:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl loop test tests plots clean
-all: netlists rtl
+.PHONY: all netlists rtl layout loop test tests plots clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,18 @@ build/rtl/sibtick_phase.spice: rtl/sibtick_phase.sv scripts/synth_phase.tcl
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth_phase.log -c scripts/synth_phase.tcl
 
+# Drawn cells: layout/CELL.tcl is one Magic script a cell; run in build/layout, it writes
+# CELL.gds there (never committed).
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 </dev/null \
+	  || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$@: not written"; exit 1; }
+
 loop: all
 	signoff sim signoff/sibtick.toml loop --corner tt
 
@@ -41,13 +53,13 @@ tests:
 test: all tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# The datasheet's curves (docs/img/*.png) from the whole-loop runs that `make test` leaves, made by
+# The datasheet's curves (doc/img/*.png) from the whole-loop runs that `make test` leaves, made by
 # scripts/plots.tcl and ImageMagick's convert. Not part of CI.
 RUNDIR ?= build/signoff/sibtick/spec
 plots:
-	@mkdir -p build/plots docs/img
+	@mkdir -p build/plots doc/img
 	tclsh scripts/plots.tcl $(RUNDIR) build/plots
-	for n in settling drift; do convert mvg:build/plots/$$n.mvg docs/img/$$n.png || exit 1; done
+	for n in settling drift; do convert mvg:build/plots/$$n.mvg doc/img/$$n.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 # loop/CORNER/loop.raw and drift/CORNER/drift_T.raw. Writes OUTDIR/settling.mvg (f_frame from EN,
 # typical code, each corner) and OUTDIR/drift.mvg (frequency against temperature at each corner's
 # 32 MHz code, as % from 27 C). Every point is measured by scripts/freq.tcl, with its lock proof
-# for the drift points. `make plots` turns them into the PNG files under docs/img
+# for the drift points. `make plots` turns them into the PNG files under doc/img
 # (convert mvg:NAME.mvg NAME.png).
 
 source [file join [file dirname [info script]] freq.tcl]

@@ -31,7 +31,7 @@ Leaf cells are xschem schematics in `xschem/`; `spice/sibtick_core.spice` instan
 phase logic is SystemVerilog in `rtl/`, synthesized by Yosys to sky130_fd_sc_hd and written as a
 SPICE subcircuit at build time. Benches are plain ngspice decks in `benches/`; the frequency,
 drift and K-fit measurements are Tcl scripts in `scripts/`. Design notes, with every design
-failure met, its cause and fix, are in the design notes (docs/); the review table of the plan's findings is beside them.
+failure met, its cause and fix, are in the design notes (doc/); the review table of the plan's findings is beside them.
 
 ## Results
 
@@ -65,7 +65,7 @@ project's own rows (bias, C0, front end, phase logic: 22 rows, all met in the sa
 C0 step at most 0.197% at tt (row 0.2%), C0 monotonic at every corner, charge window -34 / -35 /
 -45 ps (row +-50 ps), plate memory after a bit cleared at high V_C 0.67 / 0.40 / 21 ppm (row
 100 ppm), I_C/I_R drift of the bias alone 0.08 / 0.12 / 0.10% (row 0.25%). The design notes
-give every figure with its bench; the datasheet (docs/) the user's view and its curves.
+give every figure with its bench; the datasheet (doc/) the user's view and its curves.
 
 ## Sign-off
 
