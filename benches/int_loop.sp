@@ -10,7 +10,12 @@ int_loop: integrator OTA in its charge-transfer configuration, loop gain and pha
 * so gm = 1/(Z*(B - r)) + s*C_INT, and the return ratio at the OTA input, T = gm*B/(U + s*C_INT*(1-B)),
 * is T = W/(1-W) with W = gm*B*Z. C_INT is read from a bench copy of the kit MIM of the same size.
 * pm_deg = 180 + phase(T) where |T| = 1.
+* vos_low_mv: the OTA's DC input offset with VCTRL held at 0.46 V, the lowest lock level met
+* (code 511 on fast transistors with R and C high at 125 C and 1.62 V, a crossing): near the foot
+* of its output swing the NMOS cascode leaves saturation and the OTA needs an input offset to hold
+* VCTRL, which the loop then reads as V_C - V_R (the design review, DR19).
 vdd vdd 0 {vdd}
+btc tc 0 v = temper
 * V_R follows VBE (0.52 V at -40 C, 0.45 V at 27 C, 0.35 V at 125 C), with R0 as source impedance
 bvr vrs 0 v = 0.45 - 1.05e-3*(temper - 27)
 vac vra vrs dc 0
@@ -48,7 +53,7 @@ iiny 0 xdut.vinv dc 0 ac 0
 vci cip 0 dc 0 ac 1
 xci cip 0 sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 .control
-save vctrl vr xdut.vinv i(vci)
+save vctrl vr xdut.vinv i(vci) tc
 op
 let vctrl_v = v(vctrl)
 let vos_mv = 1000*(v(xdut.vinv) - v(vr))
@@ -64,6 +69,14 @@ alter vdel dc = -0.1
 op
 let a0_db = db(abs(({$pop}.vc1 - v(vctrl))/({$pop}.vd1 - v(xdut.vinv) + v(vr))))
 echo "a0_db = $&a0_db"
+* VCTRL at 0.46 V through the same level shift
+let vlow = 0.46 - (0.845 - 1.65e-3*(v(tc) - 27))
+alter vdel dc = $&vlow
+op
+let vctrl_low_v = v(vctrl)
+let vos_low_mv = 1000*(v(xdut.vinv) - v(vr))
+echo "vctrl_low_v = $&vctrl_low_v"
+echo "vos_low_mv = $&vos_low_mv"
 alter vdel dc = 0
 op
 ac dec 40 1e3 1e9

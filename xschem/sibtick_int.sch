@@ -298,8 +298,8 @@ C {devices/lab_pin.sym} 2020 1970 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 1980 2000 0 0 {name=l130 lab=VBP}
 C {devices/lab_pin.sym} 2020 2030 0 1 {name=l131 lab=VCN}
 C {devices/lab_pin.sym} 2020 2000 0 1 {name=l132 lab=VDD}
-T {MB2B: 1 uA in 1.33/1, 0.75 of the current density of MNC1/2 (6 uA in 6/1): sets VCN} -60 2170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2280 0 0 {name=MB2B W=1.33 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MB2B: 1 uA in 8/1, an eighth of the current density of MNC1/2 (6 uA in 6/1): VCN and the fold nodes sit lower, so the output cascode stays saturated down to VCTRL 0.46 V at ff, 125 C (DR19)} -60 2170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2280 0 0 {name=MB2B W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
