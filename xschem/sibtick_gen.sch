@@ -13,7 +13,7 @@ C {devices/ipin.sym} -600 -440 0 0 {name=p5 lab=TC2[0]}
 C {devices/opin.sym} -600 -400 0 0 {name=p6 lab=VBP}
 C {devices/opin.sym} -600 -360 0 0 {name=p7 lab=VBT}
 C {devices/opin.sym} -600 -320 0 0 {name=p8 lab=VCAS}
-T {Unit current 0.5 uA: lvt PMOS 2/8 (VSD ~0.75 V tt, 0.92 V ss -40 C; lvt keeps VBP >= 0.7 V at ss -40 C 1.62 V} -400 -640 0 0 0.25 0.25 {}
+T {Unit current ~0.56 uA (I_P/4): lvt PMOS 2/8 (VSD ~0.75 V tt, 0.92 V ss -40 C; lvt keeps VBP >= 0.7 V at ss -40 C 1.62 V} -400 -640 0 0 0.25 0.25 {}
 T {so the NMOS-input OTAs have headroom with VBE 0.45-0.85 V). Each branch: units, then a cascode (lvt 2/2 a unit), as in sibtick_kdist.} -400 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -400 0 0 {name=MP1 W=2 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,6 +127,9 @@ C {devices/lab_pin.sym} -160 60 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} -120 90 0 1 {name=l50 lab=VSS}
 T {Q2a-e: x5 as five instances} -180 105 0 0 0.18 0.18 {}
 T {for a common-centroid layout} -180 119 0 0 0.18 0.18 {}
+T {QD1-3: dummies (every terminal on VSS):} -180 133 0 0 0.18 0.18 {}
+T {Q1 in the middle of a 3 x 3 array,} -180 147 0 0 0.18 0.18 {}
+T {Q2 at (-1,0) (0,1) (1,1) (1,-1) (-1,-1)} -180 161 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pnp_05v5.sym} 120 60 0 0 {name=Q2b model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 30 0 1 {name=l51 lab=E2}
 C {devices/lab_pin.sym} 100 60 0 0 {name=l52 lab=VSS}
@@ -149,14 +152,14 @@ C {devices/lab_pin.sym} -400 230 0 1 {name=l64 lab=rbp}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l65 lab=VSS}
 T {RBP1,2: R_BP = 2 units ~18.7 kOhm:} -440 245 0 0 0.18 0.18 {}
 T {I_P = VT ln5 / R_BP ~2.25 uA} -440 259 0 0 0.18 0.18 {}
-T {(unit 0.56 uA: TC1 trim LSB of} -440 273 0 0 0.18 0.18 {}
-T {1/8 unit gives ~10 ppm/K)} -440 287 0 0 0.18 0.18 {}
+T {(unit 0.56 uA; the TC1 trim LSB in kdist,} -440 273 0 0 0.18 0.18 {}
+T {lvt 0.65/20 = 0.137 unit: ~10.2 ppm/K)} -440 287 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} -140 200 0 0 {name=RBP2 W=0.69 L=18.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -140 170 0 1 {name=l66 lab=rbp}
 C {devices/lab_pin.sym} -140 230 0 1 {name=l67 lab=E2}
 C {devices/lab_pin.sym} -160 200 0 0 {name=l68 lab=VSS}
 T {R_BC: 32 fixed units from B, then trim segments of 1, 1/2, 1/4 unit (TC2[2], [1], [0]), each shorted when its bit is high:} -400 245 0 0 0.25 0.25 {}
-T {R_BC = 32 + (7 - code)/4 units, I_T = VBE / R_BC ~2.3 uA at code 4. Step 0.76% of I_T, range 5.4%: the corners need 3.7% (K-fit).} -400 260 0 0 0.25 0.25 {}
+T {R_BC = 32 + (7 - code)/4 units, I_T = VBE / R_BC ~2.3 uA at code 4. Step 1/4 unit, 0.76% of I_T; range 5.0% of I_T (1.75 units less the on switches): the corners need 3.0% (K-fit).} -400 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -400 320 0 0 {name=RBC1 W=0.69 L=18.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 290 0 1 {name=l69 lab=B}
 C {devices/lab_pin.sym} -400 350 0 1 {name=l70 lab=rbc1}
@@ -343,7 +346,7 @@ C {devices/lab_pin.sym} 1920 760 0 0 {name=l195 lab=TC2[0]}
 C {devices/lab_pin.sym} 1960 790 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1960 760 0 1 {name=l197 lab=VSS}
 T {OTA_P forces V(A) = V(E1), so dVBE falls on R_BP. OTA_C forces V(B) = V(E1). NMOS-lvt input, lvt mirror load at the unit current density (no systematic offset), tail of one unit current.} -400 890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 940 0 0 {name=MN1 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 940 0 0 {name=MN1 W=8 L=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -351,10 +354,12 @@ C {devices/lab_pin.sym} -380 910 0 1 {name=l198 lab=da}
 C {devices/lab_pin.sym} -420 940 0 0 {name=l199 lab=A}
 C {devices/lab_pin.sym} -380 970 0 1 {name=l200 lab=ta}
 C {devices/lab_pin.sym} -380 940 0 1 {name=l201 lab=VSS}
-T {MN1,2: OTA_P input pair, lvt 16/4:} -440 985 0 0 0.18 0.18 {}
+T {MN1,2: OTA_P input pair, lvt 16/4,} -440 985 0 0 0.18 0.18 {}
 T {weak inversion, VGS ~0.3-0.45 V;} -440 999 0 0 0.18 0.18 {}
-T {64 um2 for ~0.7 mV sigma each} -440 1013 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 940 0 0 {name=MN2 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {64 um2 for ~0.7 mV sigma each;} -440 1013 0 0 0.18 0.18 {}
+T {two 8/4 halves each (m=2) for a} -440 1027 0 0 0.18 0.18 {}
+T {common-centroid layout} -440 1041 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 940 0 0 {name=MN2 W=8 L=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,7 +395,7 @@ C {devices/lab_pin.sym} 620 940 0 0 {name=l215 lab=VBN}
 C {devices/lab_pin.sym} 660 970 0 1 {name=l216 lab=VSS}
 C {devices/lab_pin.sym} 660 940 0 1 {name=l217 lab=VSS}
 T {MT1: tail = I_P/4, 0.56 uA} 600 985 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 1090 0 0 {name=MN3 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 1090 0 0 {name=MN3 W=4 L=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -401,8 +406,9 @@ C {devices/lab_pin.sym} -380 1090 0 1 {name=l221 lab=VSS}
 T {MN3,4, ML3,4: OTA_C, half the area of} -440 1135 0 0 0.18 0.18 {}
 T {OTA_P: its offset matters 20x less (on} -440 1149 0 0 0.18 0.18 {}
 T {VBE, not dVBE), and its mirror pole must} -440 1163 0 0 0.18 0.18 {}
-T {stay above the 0.2-0.7 MHz crossover} -440 1177 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 1090 0 0 {name=MN4 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {stay above the 0.2-0.7 MHz crossover;} -440 1177 0 0 0.18 0.18 {}
+T {MN3,4 as two 4/4 halves each (m=2)} -440 1191 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 1090 0 0 {name=MN4 W=4 L=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -599,3 +605,25 @@ T {latch to start on a fast supply ramp} -180 1749 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1690 0 0 {name=CSY model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1660 0 1 {name=l308 lab=YN}
 C {devices/lab_pin.sym} 120 1720 0 1 {name=l309 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1160 60 0 0 {name=QD1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 30 0 1 {name=l400 lab=VSS}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=l401 lab=VSS}
+C {devices/lab_pin.sym} 1180 90 0 1 {name=l402 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1420 60 0 0 {name=QD2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 30 0 1 {name=l403 lab=VSS}
+C {devices/lab_pin.sym} 1400 60 0 0 {name=l404 lab=VSS}
+C {devices/lab_pin.sym} 1440 90 0 1 {name=l405 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1680 60 0 0 {name=QD3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} 1660 60 0 0 {name=l407 lab=VSS}
+C {devices/lab_pin.sym} 1700 90 0 1 {name=l408 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 650 0 0 {name=RD1 W=0.69 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 620 0 1 {name=l409 lab=VSS}
+C {devices/lab_pin.sym} 1680 680 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 1660 650 0 0 {name=l411 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1940 650 0 0 {name=RD2 W=0.69 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1940 620 0 1 {name=l412 lab=VSS}
+C {devices/lab_pin.sym} 1940 680 0 1 {name=l413 lab=VSS}
+C {devices/lab_pin.sym} 1920 650 0 0 {name=l414 lab=VSS}
+T {RD1,2: dummy units at the ends of the} 1640 695 0 0 0.18 0.18 {}
+T {resistor array, every terminal on VSS} 1640 709 0 0 0.18 0.18 {}
