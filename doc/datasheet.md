@@ -3,9 +3,10 @@
 32 MHz RC frequency-locked clock for the always-on domain of a SKY130 SoC. First cut: every figure
 below is from the schematic (xschem netlists with junction areas and estimated wire loads, the
 phase logic synthesized to sky130_fd_sc_hd), simulated in ngspice by `signoff run
-signoff/sibtick.toml` on 2026-12-22 (the run that CI makes), unless a line says otherwise. No
-layout is drawn or extracted, and the calibration logic (SAR) is not built: CODE, TC1 and TC2 are
-pins here. Open items stand in `signoff/pending`.
+signoff/sibtick.toml` on 2026-12-22 (the run that CI makes), unless a line says otherwise. Only
+the bias generator is drawn so far; its extracted netlist is signed off on its own (see Layout),
+while the whole-loop figures still use its schematic. The calibration logic (SAR) is not built:
+CODE, TC1 and TC2 are pins here. Open items stand in `signoff/pending`.
 
 ## Function
 
@@ -70,8 +71,23 @@ found at 27 C from the c0 bench's law, so the 27 C value is near, not at, 32 MHz
 
 Both made by `make plots` (scripts/plots.tcl) from the raw files of that run.
 
+## Layout
+
+sibtick_gen, the bias generator, drawn by layout/sibtick_gen.tcl, 98.7 x 105.3 um: the resistor
+array (R_BC and R_BP interleaved, dummies at the ends) at the bottom left, the 3 x 3
+common-centroid PNP array at the bottom right, then the PMOS unit and cascode columns, the OTA input
+pairs and the bias columns, and on top the loads and the start-up circuit. DRC clean and an LVS
+match; its extracted netlist holds the start-up row at every corner (`signoff run
+signoff/sibtick_gen.toml`, 2026-12-22: least branch current 2.256 / 1.606 / 1.849 uA at tt /
+ss_cold / ff_hot, row >= 1.0 uA).
+
+![sibtick_gen layout](img/sibtick_gen_layout.png)
+
+Made by `make layout-png` (scripts/layout_png.tcl) from the GDS of `make layout`.
+
 ## Not characterised yet
 
 Jitter (no .noise run yet), mismatch beyond one 10-sample run of the bias blocks, the crossings
 (slow and cold with fast passives and the reverse), calibration (the SAR is not built: accuracy
-after trim comes from the model, which is not built either), and any extracted layout.
+after trim comes from the model, which is not built either), and the whole loop on extracted
+layout.

@@ -149,16 +149,18 @@ One mismatch run: kdist_temp, 10 samples at tt.
 
 ### What the blocks are
 
-**sibtick_gen.** Q1 (x1) and Q2 (x5, five instances) pnp_05v5_W3p40L3p40. A unit is an lvt PMOS
+**sibtick_gen.** Q1 (x1) and Q2 (x5, five instances) pnp_05v5_W3p40L3p40, with three dummies
+(QD1-3, every terminal on VSS) so that the drawn 3 x 3 array is a common centroid. A unit is an lvt PMOS
 2/8 at ~0.56 uA (I_P/4); every branch is 4 (or 1) units with a cascode of lvt 2/2 a unit at VCAS,
 exactly as kdist builds its outputs, so generator and kdist units sit at the same drain voltage.
 Start-up: a latch (XN, YN) that powers up set: while XN is high, MSU5-7 pull VBP, VBT and VCAS
 down; two NMOS in series on the bias diodes VBN and VBM (real current in both branches) pull XN
 below the lvt pull-up MSU2, YN rises and turns MSU2 off: no static current once started.
-OTA_P (NMOS-lvt 16/4 pair, lvt mirror load 2/16, tail I_P/4) forces V(A) = V(E1): dVBE on
+OTA_P (NMOS-lvt 16/4 pair, each side two 8/4 halves for a common-centroid layout; lvt mirror load
+2/16, tail I_P/4) forces V(A) = V(E1): dVBE on
 R_BP = 2 units of res_high_po 0.69/18.7 (~18.7 kOhm), I_P = 2.26 uA at 27 C tt. OTA_C (pair 8/4,
 load 1/8, tail I_T/4) forces V(B) = V(E1): VBE on R_BC = 32 units + the TC2 trim, I_T = 2.29 uA at
-code 4. The OTA loads run at the units' current density, so VBP and VBT sit where the units need
+code 4 (its pair 8/4 as two 4/4 halves a side). The OTA loads run at the units' current density, so VBP and VBT sit where the units need
 them and the OTAs have no systematic offset. VCAS: lvt diode 0.6/20 fed by I_T/4.
 
 **sibtick_kdist.** Outputs built from the generator's unit, cascoded (lvt 2/2 a unit):
@@ -168,10 +170,13 @@ TC1 trim: 5 PTAT bits of 1, 2, 4, 8, 16 x lvt 0.65/20 (0.137 unit each), switche
 standard-Vt PMOS. EN steers each cascode drain between its output (NMOS switch, or a transmission
 gate for the IB outputs, which sit at 0.4-1.2 V) and VSS.
 
-Transistor count: sibtick_gen 41 MOS instances (61 devices with multiplicity), 6 PNP, 41
-res_high_po, 2 MIM; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
+Transistor count: sibtick_gen 41 MOS instances (65 devices with multiplicity), 9 PNP (3 dummies),
+43 res_high_po (2 dummies at the ends of the resistor array), 2 MIM; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
 
 ### Figures
+
+The gen_loop, gen_start and gen_temp figures below are from before the OTA pairs were split into
+halves and the dummies added; the reruns after that change are in "Drawn cells: sibtick_gen".
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -744,3 +749,116 @@ those, seen in these runs and left as they are for now:
   legal, reset by EN) holds, as tests/phase.test checks.
 - The drift deck's code for 32 MHz comes from C0's law with one constant from tt, so the trimmed
   corners run at 32.6-32.7 MHz rather than 32.0 MHz.
+
+## Drawn cells: sibtick_gen
+
+The generator is drawn by `layout/sibtick_gen.tcl`, one Magic script (`make layout` writes
+build/layout/sibtick_gen.gds): the kit's own devices placed by `magic::gencell` with the sky130
+device procedures, every wire drawn in the script. Its configuration of kind analog,
+`signoff/sibtick_gen.toml`, holds the locked start-up row on the extracted netlist at every corner,
+with gen_start as the bench; the load, sibtick_kdist, stays schematic (its netlist comes in through
+`[spice] include`). Picture: doc/img/sibtick_gen_layout.png (`make layout-png`).
+
+### The schematic made ready to draw
+
+Three dummy PNPs QD1-3 (every terminal on VSS) for the 3 x 3 common centroid of the design review,
+DR16; two dummy resistor units RD1, RD2 (every terminal on VSS) for the ends of the resistor array;
+the OTA input pairs split into halves with m = 2 (MN1, MN2: two 8/4 each; MN3, MN4: two 4/4 each);
+the comments on the TC1 and TC2 trims brought in line with the K-fit. No other size changed.
+Reruns, schematic, `signoff sim signoff/sibtick.toml BENCH --corner C` on 2026-12-22, before the
+change (the previous commit's netlist) and after it:
+
+| bench | figure | tt before / after | ss_cold before / after | ff_hot before / after |
+|---|---|---|---|---|
+| gen_loop | err_ptat_mv | 0.0269 / 0.0270 | 0.0329 / 0.0329 | 0.0445 / 0.0446 |
+| gen_loop | err_ctat_mv | 0.086 / 0.114 | 0.064 / 0.085 | 0.141 / 0.180 |
+| gen_loop | pm_ptat_deg / pm_ctat_deg | 87.2 / 87.2, 78.1 / 78.4 | 87.3 / 87.3, 71.1 / 71.6 | 87.2 / 87.2, 83.7 / 83.8 |
+| gen_loop | ugf_ctat_khz | 400 / 395 | 659 / 650 | 183 / 181 |
+| gen_start | i_min_ua | 2.2573 / 2.2573 | 1.6071 / 1.6071 | 1.8490 / 1.8488 |
+| gen_start | idd_gen_ua | 9.615 / 9.615 | 8.245 / 8.245 | 11.386 / 11.385 |
+| gen_start | t_start_us | 585.5 / 585.4 | 752.9 / 752.6 | 436.9 / 436.8 |
+| gen_temp | ip_27_ua / it_27_ua | 2.2573 / 2.2573, 2.2697 / 2.2696 | 2.0152 / 2.0152, 2.0294 / 2.0293 | 2.6037 / 2.6037, 2.6138 / 2.6136 |
+
+Every current moved by 0.01% or less, so the K-fit's input tables (tests/cases/kfit/) stand. The one
+figure that moved is OTA_C's systematic input error, +0.02 to +0.04 mV (now 0.085-0.180 mV against
+the 0.3 mV row): the 4/4 halves sit in another width bin of the kit's model than the 8/4 device.
+On VBE (~0.7 V) that is under 0.006% of I_T.
+
+### Floorplan and matching
+
+- **Resistor array**: 43 res_high_po units 0.69/18.7 in one row at the kit's 1.17 um pitch, one
+  orientation, one p-tap guard ring. Positions 0 and 42 are the dummies; R_BP (RBP1, RBP2) sits at
+  11 and 31; the trim units at 18-24 (RT0_1, RT0_2, RT1_1, RT2_1, RT1_2, RT0_3, RT0_4); the 32 fixed
+  R_BC units fill 1-10, 12-17, 25-30 and 32-41. R_BP, the fixed R_BC and the trim each centre on
+  position 21. The R_BC chain joins neighbours on metal1 and jumps R_BP and the trim on metal2.
+  The trim switches MW0-2 sit under the trim units.
+- **PNP array**: 3 x 3 at the kit's 6.44 um pitch, Q1 in the middle, Q2a-e at (-1,0), (0,1),
+  (1,1), (1,-1), (-1,-1), the dummies at (1,0), (0,-1), (-1,1) with their emitters on their
+  bases. Each cell's base ring is strapped to the shared collector ring (VSS). Q1's emitter has two
+  wires from its own contact area, separate up to their ends: the force wire to the cascode drains
+  of MP1/MC1 and the sense wire to the OTA gates (MN2, MN4). E2 collects its five emitters on
+  metal2 rows and a spine beside the array, and meets R_BP's end (RBP2) there.
+- **PMOS mirror**: the 14 units (lvt 2/8) in one column in the order MP1 MP2 MP3 MP1 MP2 MP3 MP4
+  MP5 MP3 MP2 MP1 MP3 MP2 MP1, so MP1, MP2 and MP3 each centre on the column's middle, MP4 and MP5
+  sit in it; each unit's cascode (lvt 2/2) beside it in a second column in the same well. Sources
+  are strapped to the guard ring on metal1; the cascode gates share a metal1 spine (VCAS).
+- **OTA input pairs**: MN1 MN2 MN2 MN1 (8/4 halves) and MN3 MN4 MN4 MN3 (4/4 halves), each a
+  column in its own p-tap ring, the pair's sources on a metal1 spine.
+- **The rest**: the NMOS bias column (MT1, MNB, MNV, MNM, MT2, sources on VSS), the start-up sense
+  column (MSU1B MSU1 MSU1 MSU1B), MSU5-7, MSU4, MCB, the OTA loads (ML1/ML2, ML3/ML4), the
+  pull-up chain MSU2A-F, MSU3, MSU8, the two 7 x 7 um MIM capacitors.
+- **Taps**: every device column has the kit's guard ring (n-tap to VDD in the PMOS wells, p-tap to
+  VSS), and so has the resistor array; the PNP collector rings are p-taps. VSS is the one net that
+  taps the substrate.
+- **Wiring**: metal2 horizontal, metal3 vertical; two channels of metal2 tracks (below the device
+  row: VSS, E2, E1 force, E1 sense, A, B, VBN, VBM, ta, tb; above it: VDD, VBP, VBT, VCAS, da, db,
+  XN, YN). Ports are labelled on metal in the top cell: VDD, VSS, VBP, VBT, VCAS on their metal2
+  tracks, TC2[2:0] on metal3 at the bottom edge.
+- **Area**: 98.7 x 105.3 um, 10,393 um^2 (signoff's figure, bounding box). This first cut is
+  spread out: the devices with their guard rings cover about a third of it, the channels and
+  the spacing between columns the rest.
+
+### Sign-off, extracted layout
+
+Run: `signoff run signoff/sibtick_gen.toml` on 2026-12-22: SIGNOFF PASS. DRC: no violation in the
+kit's KLayout deck nor in Magic's full rules (density and antenna rules not run, as signoff notes).
+LVS: 95 devices and 8 ports match. Wiring capacitance 592.9 fF (capacitance only). The planted
+fault (tests/faults/gen_q2_emitter_on_e1.patch: one Q2 unit's emitter strapped onto E1's sense
+wire) is caught by LVS (Q1 counts 2 units in the layout, Q2 4).
+
+gen_start, schematic (`signoff sim signoff/sibtick.toml gen_start`) against extracted layout (the
+run above), both 2026-12-22; the locked row is i_min_ua >= 1.0 uA:
+
+| corner | i_min_ua sch / ext | idd_gen_ua sch / ext | t_start_us sch / ext |
+|---|---|---|---|
+| tt | 2.2573 / 2.2561 | 9.615 / 9.616 | 585.4 / 585.3 |
+| ss_cold | 1.6071 / 1.6063 | 8.245 / 8.246 | 752.6 / 752.5 |
+| ff_hot | 1.8488 / 1.8485 | 11.385 / 11.386 | 436.8 / 436.8 |
+
+The extracted I_P is 0.05% lower, most likely because its transistors carry no nrd/nrs (the
+schematic's source and drain resistance, which the bench's copies of the units still have): a
+scratch run of the schematic with nrd = nrs = 0 moved I_P the same way, to 2.2550 uA at tt.
+
+The loop and temperature benches were also run once on the extracted netlist (scratch: a copy of
+the configuration with gen_loop and gen_temp added, `signoff sim`, 2026-12-22): pm_ptat_deg 87.0 /
+87.0 / 87.0 and pm_ctat_deg 75.7 / 67.7 / 82.5 at tt / ss_cold / ff_hot (schematic 78.4 / 71.6 /
+83.8: the extracted netlist costs OTA_C up to 4 degrees; row 45, plan 55); err_ptat_mv
+0.027 / 0.033 / 0.044, err_ctat_mv 0.115 / 0.085 / 0.180; I_P and I_T at -40, 27 and 125 C within
+0.07% of the schematic's at every corner.
+
+### Design failures met (cause, fix)
+
+1. **LVS: 39 lvt PMOS in the layout against 21 in the schematic.** Cause: each unit was wired to
+   its own cascode, 14 unit-cascode pairs, while the schematic puts a branch's four units on one
+   drain node (p1, p2, p3, m = 4) that feeds its four cascodes. Fix: the drain nodes of a branch
+   joined on metal3 spines over the cascode column.
+2. **A floating source (MSU8) and gate (MSU3) in the first extraction.** Cause: contacts drawn
+   about an off-grid centre had their two edges rounded to the 5 nm grid apart, which made an
+   mcon 0.165 um tall; Magic writes no cut for it. Fix: every contact's centre is snapped to the
+   grid first and its size laid about it.
+
+### Not done
+
+- The extracted generator is not back in the whole loop yet: `signoff/sibtick.toml` still
+  simulates its schematic (pending: extracted_core).
+- No mismatch run on the extracted netlist.
