@@ -2,8 +2,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sibtick_gen.tcl
 # It writes sibtick_gen.gds in the current folder. Devices are the kit's own (magic::gencell with the
 # sky130 device procedures); every wire is drawn below. Wiring rule: metal2 runs horizontally
-# (stubs from device terminals, tracks), metal3 vertically (spines); metal1 only inside a device
-# column (straps to its guard ring, gate spines). Floorplan, in um (origins are device centres):
+# (stubs from device terminals, tracks), metal3 vertically (spines); metal1 only at the devices
+# (straps to guard rings, gate spines, unit drains to cascode sources, the resistor chain).
+# Floorplan, in um (origins are device centres):
 #   y  -8..1    trim switches MW0-2, their TC2 pins below
 #   y   2..26   resistor array (R_BC, R_BP, trim units, 2 dummies), PNP 3 x 3 array to its right
 #   y  27..34   channel H1 (VSS, E2, E1 force, E1 sense, A, B, VBN, VBM, ta, tb)
@@ -67,8 +68,9 @@ proc place {name dev x y args} {
     if {$dy >= 0} {move n [g $dy]} else {move s [g [expr {-$dy}]]}
     select clear
 }
-# MOS column of N devices (the kit's m), gate contacts on top, guard ring: row k geometry.
-# p: row pitch; diff from yb to yb+w; gate strip centre yg; source and drain contact columns xs, xd
+# MOS column of N devices (the kit's m, each device wired on its own), gate contacts on top, guard
+# ring. Row k geometry as the kit's procedure draws it: pitch p; diffusion from yb to yb+w; gate
+# contact strip centred on yg; source and drain contact columns centred on xs, xd.
 proc mos {name dev x y w l n} {
     global M
     place $name $dev $x $y w $w l $l m $n nf 1 guard 1 topc 1 botc 0
