@@ -779,7 +779,7 @@ change (the previous commit's netlist) and after it:
 | gen_start | t_start_us | 585.5 / 585.4 | 752.9 / 752.6 | 436.9 / 436.8 |
 | gen_temp | ip_27_ua / it_27_ua | 2.2573 / 2.2573, 2.2697 / 2.2696 | 2.0152 / 2.0152, 2.0294 / 2.0293 | 2.6037 / 2.6037, 2.6138 / 2.6136 |
 
-Every current moved by 0.01% or less, so the K-fit's input tables (tests/cases/kfit/) stand. The one
+Every current moved by 0.011% or less, so the K-fit's input tables (tests/cases/kfit/) stand. The one
 figure that moved is OTA_C's systematic input error, +0.02 to +0.04 mV (now 0.085-0.180 mV against
 the 0.3 mV row): the 4/4 halves sit in another width bin of the kit's model than the 8/4 device.
 On VBE (~0.7 V) that is under 0.006% of I_T.
@@ -795,9 +795,10 @@ On VBE (~0.7 V) that is under 0.006% of I_T.
 - **PNP array**: 3 x 3 at the kit's 6.44 um pitch, Q1 in the middle, Q2a-e at (-1,0), (0,1),
   (1,1), (1,-1), (-1,-1), the dummies at (1,0), (0,-1), (-1,1) with their emitters on their
   bases. Each cell's base ring is strapped to the shared collector ring (VSS). Q1's emitter has two
-  wires from its own contact area, separate up to their ends: the force wire to the cascode drains
-  of MP1/MC1 and the sense wire to the OTA gates (MN2, MN4). E2 collects its five emitters on
-  metal2 rows and a spine beside the array, and meets R_BP's end (RBP2) there.
+  wires from its own contact area, separate up to their ends: the force wire to the drains of the
+  cascodes MC1 and the sense wire to the OTA gates (MN2, MN4). E2 collects its five emitters on
+  metal2 rows into a spine beside the array, which runs up to the lower channel and across to
+  R_BP's end (RBP2).
 - **PMOS mirror**: the 14 units (lvt 2/8) in one column in the order MP1 MP2 MP3 MP1 MP2 MP3 MP4
   MP5 MP3 MP2 MP1 MP3 MP2 MP1, so MP1, MP2 and MP3 each centre on the column's middle, MP4 and MP5
   sit in it; each unit's cascode (lvt 2/2) beside it in a second column in the same well. Sources
