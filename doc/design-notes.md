@@ -719,6 +719,28 @@ V-to-I + VCO current at the typical lock: 59 uA (tt), 48 uA (ss_cold), 72 uA (ff
     dummy on VINV; local complements; tail 12 uA and CL 133 fF. The offset is now within
     +-0.37 mV at every corner and at -40 C on the fast corner, and the same bracket run reads
     0.42 mV at code 0.
+11. Lock-point offset at a passive crossing (the design review, DR19). Bracket bench at code 511
+    with fast transistors and R and C high, 1.62 V, 125 C: the loop locked steadily at CK64
+    ~33 MHz but V_C - V_R at mid-INT read 2.07 mV, beyond the lock proof. Cause, found in a
+    scratch whole-loop run of that case (2.6 us, 2026-12-22): VCTRL locks at 0.459 V there, and
+    through the whole hold phase the OTA's inverting node sat 1.96 mV above V_R (V_C - V_R in
+    INT -2.03 mV): near the foot of its output swing the NMOS output cascode MNC2 leaves
+    saturation and the OTA needs an input offset to hold VCTRL. int_xfer at that crossing, whose
+    VCTRL sits near 0.75 V, showed no offset (vos30 -0.01 mV): the offset belongs to the level,
+    not to the switches or leakage. A DC sweep of the OTA (int_loop's operating point with VCTRL
+    moved, scratch) gave 3.6 / 2.0 / 1.43 / 0.65 / 0.11 mV at VCTRL 0.40 / 0.44 / 0.46 / 0.50 /
+    0.60 V at that crossing. Fix: MB2B, which sets the cascode gates VCN, widened from 1.33/1 to
+    8/1 (an eighth of MNC's current density, was 0.75), so the fold nodes and the output's foot
+    sit lower; the offset at 0.46 V is 0.44 mV with 4/1 and 0.29 mV with 8/1 (int_loop,
+    `vos_low_mv`, ff_hot at 1.62 V), and in the same scratch whole-loop run V_C - V_R in INT
+    reads -0.70 mV (4/1) and -0.47 mV (8/1), the inverting node +0.64 and +0.41 mV. The case is
+    kept as the project row `int_offset_low` (int_loop at ff_hot, 1.62 V; before the fix the
+    same figure read 1.57 mV at 1.98 V). Tried and not kept: halving the V-to-I's floor current
+    (MNF 1/2), which lifts every lock level by ~45 mV (the curve moved down ~5 MHz everywhere),
+    moved the crossing's lock to 0.504 V (offset 0.84 mV with MB2B 1.33/1) and the fast corner's
+    preset start from +22% to +12%, but put code 0 at ss_cold at 1.225 V, 95 mV from the
+    ceiling at 1.62 V: it trades the top of the range for the bottom, where the OTA's own
+    output stage was the cause.
 
 ### Unmet, open
 - Transfer settling at CK64 = 125 MHz: eta 0.60-0.78 and 26-47% of the XFER step still on VINV at
@@ -728,7 +750,8 @@ V-to-I + VCO current at the typical lock: 59 uA (tt), 48 uA (ss_cold), 72 uA (ff
 - Preset at ff_hot +22.4% from the typical code's lock (aimed at +-15%).
 - OTA current ~29 uA against the plan's ~8 uA; V-to-I + ring 59 uA at tt. The whole loop is
   within its power row (whole-loop figures).
-- Lower swing limit vs code 511 at ff_hot: lock at 0.52 V, output floor ~0.45 V: ~70 mV margin.
+- Lower swing limit vs code 511: the lowest lock met is 0.457 V (code 511, fast transistors with R
+  and C high, 125 C, 1.62 V, a crossing), where the OTA's offset is 0.29 mV (failure 11).
 - Crossings not run. No mismatch run of these blocks.
 
 ## Open items in one place
