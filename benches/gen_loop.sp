@@ -9,6 +9,8 @@
 * copy of the cell (tt): 89.7 and 77.2 deg there, 89.3 and 78.1 deg here. Below crossover the two
 * differ (the OTA also answers its tail current and common mode), so no low-frequency gain is printed.
 * err_ptat_mv, err_ctat_mv: OTA input errors |V(A)-V(E1)|, |V(B)-V(E1)| at the operating point.
+* vos_ptat_mv, vos_ctat_mv: the same with their sign, V(A)-V(E1) and V(B)-V(E1): under mismatch
+* their spread is the OTAs' input offset (dVBE is about 42 mV, VBE about 0.68 V).
 
 Vdd vdd 0 {vdd}
 Ren vdd en 1k
@@ -40,6 +42,10 @@ let err_p = abs(v(xdut.a) - v(xdut.e1))*1e3
 let err_c = abs(v(xdut.b) - v(xdut.e1))*1e3
 echo "err_ptat_mv = $&err_p"
 echo "err_ctat_mv = $&err_c"
+let vos_p = (v(xdut.a) - v(xdut.e1))*1e3
+let vos_c = (v(xdut.b) - v(xdut.e1))*1e3
+echo "vos_ptat_mv = $&vos_p"
+echo "vos_ctat_mv = $&vos_c"
 * loop P: H from the injection at VBP (plot ac1), A from the injection at A (plot ac2)
 alter iop acmag=1
 ac dec 20 10 1g
