@@ -277,7 +277,7 @@ s3 51.0 [yg ns 1] [yg ns 2]; drop VBN 51.0 [yg ns 2]
 s3 51.7 [yg ns 0] [yg ns 3]; drop VBM 51.7 [yg ns 3]
 ringtap 52.4 [ryb ns]; drop VSS 52.4 [ryb ns]
 
-# ---------------------------------------------------------------- MSU5-7 (1/0.5), MSU4 (0.42/4)
+# ---------------------------------------------------------------- MSU5-7 (1/0.5), MSU4 (1/0.5)
 mos s5 sky130_fd_pr__nfet_01v8 57.0 56.0 1 0.5 3
 gspine s5 .26
 foreach k {0 1 2} d {58.6 59.3 60.0} n {VBP VBT VCAS} {
@@ -285,11 +285,11 @@ foreach k {0 1 2} d {58.6 59.3 60.0} n {VBP VBT VCAS} {
 }
 stub 57.0 [yg s5 2] 60.7; drop XN 60.7 [yg s5 2]
 ringtap 57.6 [ryb s5]; drop VSS 57.6 [ryb s5]
-mos s4 sky130_fd_pr__nfet_01v8 64.0 56.0 0.42 4 1
+mos s4 sky130_fd_pr__nfet_01v8 64.0 56.0 1 0.5 1
 stie s4 0
 stub [xd s4] [yc s4 0] 67.5; drop YN 67.5 [yc s4 0]
-stub 62.5 [yg s4 0] 68.2; drop XN 68.2 [yg s4 0]
-ringtap 65.5 [ryb s4]; drop VSS 65.5 [ryb s4]
+stub 64.0 [yg s4 0] 68.2; drop XN 68.2 [yg s4 0]
+ringtap 64.6 [ryb s4]; drop VSS 64.6 [ryb s4]
 
 # ---------------------------------------------------------------- start-up capacitors (MIM 7 x 7)
 # CSY: top YN, bottom VSS; CSX: top VDD, bottom XN. Bottom plates leave on their own metal3, top

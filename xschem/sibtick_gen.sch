@@ -552,8 +552,8 @@ C {devices/lab_pin.sym} -380 1510 0 1 {name=l282 lab=VDD}
 C {devices/lab_pin.sym} -420 1540 0 0 {name=l283 lab=XN}
 C {devices/lab_pin.sym} -380 1570 0 1 {name=l284 lab=YN}
 C {devices/lab_pin.sym} -380 1540 0 1 {name=l285 lab=VDD}
-T {MSU3,4: inverter XN to YN} -440 1585 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -140 1540 0 0 {name=MSU4 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MSU3,4: inverter XN to YN, NMOS-skewed (MSU4 1/0.5): at power-up its leakage holds YN low, MSU2 on, so the latch sets even at ss, 125 C with R and C low on a slow ramp} -440 1585 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} -140 1540 0 0 {name=MSU4 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
