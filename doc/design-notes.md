@@ -880,9 +880,24 @@ the configuration with gen_loop and gen_temp added, `signoff sim`, 2026-12-22): 
    about an off-grid centre had their two edges rounded to the 5 nm grid apart, which made an
    mcon 0.165 um tall; Magic writes no cut for it. Fix: every contact's centre is snapped to the
    grid first and its size laid about it.
+3. **No start-up at ss, 125 C with R and C low (a crossing).** gen_start on the extracted cell
+   (`make crossings`, 2026-12-22) at ss, 1.62 V, 125 C, R and C low: I_P 0.016 uA, I_T 0.001 uA
+   after the 1 ms ramp, the schematic the same (0.0075 / 0.0008 uA; at 1.8 V too), while the
+   slow corner at 125 C (R and C high) started (1.44 uA). Cause (scratch copy of the bench with the
+   latch nodes saved): on a 1 ms ramp CSX couples only ~0.2 nA into XN, so leakage sets the latch;
+   at 125 C the inverter's PMOS MSU3 (0.55/1) out-leaked its NMOS MSU4 (0.42/4), YN followed VDD,
+   MSU2 stayed off and the sense pair's leakage (VBN, VBM at ~0.2 V from the units' own leakage)
+   held XN low: the latch powered up released with the generator dead, and nothing re-armed it.
+   The low-C corner made the margin vanish. Fix: MSU4 1/0.5 (as MSU5-7), an NMOS-skewed inverter
+   whose leakage holds YN low at power-up, so MSU2 sets the latch on any ramp; once started,
+   XN is at VSS and the inverter draws no current (idd_gen unchanged: 9.616 uA at tt). Runs
+   (schematic, scratch copies of gen_start with ramps of 10 us, 100 us, 1 ms and 10 ms, at tt,
+   ss_cold, ff_hot and the six crossings): all 36 start, I_P and I_T as before. Tried and not
+   kept: MSU2's gates on VSS (an always-on pull-up): it started everywhere too but drew
+   0.2-0.28 uA more. The case needs ss transistors with R and C low, which no corner of the
+   sign-off configuration reaches (`at` sets temperature and supply only), so it stays in
+   `make crossings` (gen_start at ss_rclow_hot), recorded with the crossings.
 
 ### Not done
 
-- The extracted generator is not back in the whole loop yet: `signoff/sibtick.toml` still
-  simulates its schematic (pending: extracted_core).
 - No mismatch run on the extracted netlist.
