@@ -83,6 +83,17 @@ ss_cold / ff_hot, row >= 1.0 uA).
 
 ![sibtick_gen layout](img/sibtick_gen_layout.png)
 
+sibtick_kdist, the current distribution, drawn by layout/sibtick_kdist.tcl, 164.0 x 92.1 um: at
+the left one array of 7 x 25 units (lvt 2/8), each with its cascode beside it, I_R's and I_C's
+PTAT and CTAT units and the IB units interleaved about the array's centre (common centroid,
+dummies at the ends); then the TC1 trim column (bits mirrored about its middle), the bit slices
+with the EN inverters, and the output switches. DRC clean and an LVS match; its extracted netlist
+holds the bias drift row at every corner (`signoff run signoff/sibtick_kdist.toml`, 2026-12-22:
+drift of (I_C/I_R)/R0 over -40..125 C 0.081 / 0.122 / 0.102% at tt / ss_cold / ff_hot, row
+<= 0.8%).
+
+![sibtick_kdist layout](img/sibtick_kdist_layout.png)
+
 Made by `make layout-png` (scripts/layout_png.tcl) from the GDS of `make layout`.
 
 ## Not characterised yet

@@ -7,7 +7,8 @@ estimated wire loads; the phase logic synthesized to sky130_fd_sc_hd), simulated
 CI run of 2026-12-22 (`signoff run`, the whole loop), unless it says otherwise; figures of cells
 changed since (the integrator) name their run.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 125 C,
-R and C low). Nothing is extracted yet; the real-number model is not built. "Scratch" marks a run
+R and C low). Figures of extracted layout stand only in the "Drawn cells" sections; the
+real-number model is not built. "Scratch" marks a run
 of a modified copy of a deck, not kept.
 
 ## The whole loop
@@ -171,7 +172,8 @@ standard-Vt PMOS. EN steers each cascode drain between its output (NMOS switch, 
 gate for the IB outputs, which sit at 0.4-1.2 V) and VSS.
 
 Transistor count: sibtick_gen 41 MOS instances (65 devices with multiplicity), 9 PNP (3 dummies),
-43 res_high_po (2 dummies at the ends of the resistor array), 2 MIM; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
+43 res_high_po (2 dummies at the ends of the resistor array), 2 MIM; sibtick_kdist 57 MOS instances
+(422 devices with multiplicity, 49 of them dummies for the drawn arrays).
 
 ### Figures
 
@@ -863,3 +865,168 @@ the configuration with gen_loop and gen_temp added, `signoff sim`, 2026-12-22): 
 - The extracted generator is not back in the whole loop yet: `signoff/sibtick.toml` still
   simulates its schematic (pending: extracted_core).
 - No mismatch run on the extracted netlist.
+
+## Drawn cells: sibtick_kdist
+
+The current distribution is drawn by `layout/sibtick_kdist.tcl`, one Magic script (`make layout`
+writes build/layout/sibtick_kdist.gds): the kit's own devices placed by `magic::gencell` with the
+sky130 device procedures, every wire drawn in the script, as in sibtick_gen. Its configuration of
+kind analog, `signoff/sibtick_kdist.toml`, holds the locked row drift_bias (kdist_temp's drift of
+(I_C/I_R)/R0, at most 0.8%) on the extracted netlist at every corner; the generator that feeds it
+stays schematic (its netlist comes in through `[spice] include`). Picture:
+doc/img/sibtick_kdist_layout.png (`make layout-png`).
+
+### The schematic made ready to draw
+
+Dummies added, every terminal on VDD: MUD (lvt 2/8, m = 20: the unit array's end rows, 2 x 7,
+and its six spare positions), MKD (lvt 2/2, m = 27: the cascode array's end rows, 2 x 7, the seven
+positions beside the stacks' inner units H1, Q1-Q3, T1-T3, which have no cascode, and the six
+spares) and MTRD (lvt 0.65/20, m = 2: the ends of the trim column). No device was split: each
+multiplied device is drawn as its units, which LVS merges again. No size or count changed:
+I_R = 6 + 64 units, I_C = 9 + 58 units with the stacks of 2 and 4 units and the five trim
+devices, IB_INT 4 and IB_V2I 4 units, each with its cascode. The cell now has 57 MOS instances
+(422 devices with multiplicity, 49 of them dummies).
+
+Reruns of the schematic, `signoff sim signoff/sibtick.toml BENCH --corner C`, 2026-12-22, before
+the dummies (the previous commit's netlist) and after: every figure printed is the same to its
+last digit, except ir_off_na at ss_cold (3.4097e-8 / 3.4098e-8). They agree with the table in
+"Bias blocks" above:
+
+| bench | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| kdist_temp | ir_27_ua / ic_27_ua | 40.019 / 39.974 | 35.779 / 35.686 | 46.091 / 46.106 |
+| kdist_temp | ratio_27 | 0.9989 | 0.99741 | 1.0003 |
+| kdist_temp | drift_pct | 0.0818 | 0.1231 | 0.1008 |
+| kdist_rout | rout_ir_mohm / rout_ic_mohm | 134.1 / 137.1 | 82.2 / 88.4 | 74.5 / 71.7 |
+| kdist_en | settle_ns | 8.93 | 8.82 | 8.78 |
+| kdist_en | idd_standby_ua / idd_on_ua | 94.16 / 94.16 | 94.28 / 94.27 | 87.63 / 87.63 |
+
+### Floorplan and matching
+
+- **Unit and cascode array**: 7 columns x 25 rows; each position is a unit (lvt 2/8) with its
+  cascode (lvt 2/2) beside it in the same row, so the cascode array is interleaved exactly as the
+  unit array and has the same dummies at its ends. The order is data at the top of the script
+  (`ROWS`, one line a row): RC and CC (I_R's and I_C's CTAT units) in a checkerboard, RP at six
+  positions in columns 0, 3 and 6, CP at eight positions spread over the array plus the centre,
+  BP and BT at four positions each in columns 1 and 5, the end rows dummies. The pattern is
+  point-symmetric about the centre (row 12, column 3), so every kind's centroid, and with it each
+  output's PTAT and CTAT share, sits on the array's middle. The stacks stand in the middle column
+  about the centre: Q1-Q4 at rows -5, -2, +2, +5 from it, T1-T4 at -4, -1, +1, +4, H1 and H2 at
+  -3 and +3; their inner nodes run as short metal3 segments in three slots of that column. The
+  middle row holds the centre CP and the six spares.
+- **Drain nodes**: each unit's drain joins its cascode's source on metal1, and the node (r1, c1,
+  b1, b3) is joined on one spine a column, as the schematic has one node under each output's
+  cascodes.
+- **Trim column**: 33 rows of lvt 0.65/20 in one guard ring: bit 0 in the middle, bit 1 at
+  +-8 rows, bit 2 at +-4 and +-12, bit 3 every fourth row, bit 4 every other row, so each bit
+  centres on the column's middle; MTRD at the ends.
+- **Bit slices and EN inverters**: for each bit, the inverter MIP over MIN (gates on one metal1
+  line through both, drains on one metal2 line) with the bit switch MTS beside MIP; the EN
+  inverters MI1/MI2 and MI3/MI4 below the slices.
+- **Output switches**: one column of 18 nfet 2/0.15 (MRO x 5, MRD x 2, MCO x 5, MCD x 2, MBPN,
+  MBPD, MBTN, MBTD) and above it the two lvt PMOS of the IB transmission gates.
+- **Taps**: an n-tap guard ring (VDD) around every PMOS column, one n-well under the whole unit
+  array and one under each pair of PMOS in the slices; a p-tap ring (VSS) around every NMOS. VSS
+  is the one net that taps the substrate.
+- **Wiring**: metal2 horizontal, metal3 vertical. Over a unit column the spines stand in fixed
+  slots: the stacks' nodes or b1, b3 at the left, then r1, VBP, VBT, c1; VCAS over the cascode
+  column; the cascode drains r2, c2, b2, b4, which EN swings by up to 0.7 V, at the right of the
+  cascode column, so that no stub of theirs crosses a bias line (see failure 6). Top channel:
+  VDD, VCAS, VBP, VBT, then the unit drains, then the cascode drains 1.4 um further up, then the
+  trim nodes tr0-tr4; bottom channel: VSS, ENB, ENI. Ports labelled on metal in the top cell:
+  VDD, VSS, VBP, VBT, VCAS on their metal2 tracks; EN, TC1[4:0], IR, IC, IB_INT, IB_V2I on metal3
+  at the bottom edge.
+- **Area**: 164.0 x 92.1 um, 15,104 um^2 (signoff's figure, bounding box). The unit array takes
+  about 110 x 72 um of it; the trim column, the slices and the switch column leave room to their sides,
+  as in sibtick_gen's first cut.
+
+### Changing a unit count
+
+A count changes in the middle row of `ROWS` alone (one line), which holds the centre CP and six
+spare positions (D) in three mirrored pairs (columns 0 and 6, 1 and 5, 2 and 4): a pair of D
+becomes two units of one kind, or a mirrored pair of units becomes D or another kind, and the
+array stays point-symmetric. Then the schematic gets the same counts: the kind's m (MRP, MRC,
+MCP, MCC, MBP, MBT), its cascode's m for an output unit (MRK, MCK, MBPK, MBTK), and the m of MUD
+and MKD (each D in `ROWS` is one MUD and one MKD). For example N_RC 64 -> 66: middle row
+`{D  RC D  CP D  RC D }`, MRC m = 66, MRK m = 72, MUD m = 18, MKD m = 25; this was run once in a
+scratch copy, and LVS matched. An odd change puts its single unit in column 2 or 4 of the middle
+row, which moves that kind's centroid by 15.6 um / N (0.24 um for N = 64). A change of a
+fractional share (9.75 or 58.25 to another quarter) rewires the stacks in the middle column
+(rows 7-17, H, Q, T) and their instances in the schematic alike: for 10.25, H1 becomes D and H2
+a CP, MCH2 goes, MCH1's drain moves to c1 and MUD gains one.
+
+### Sign-off, extracted layout
+
+Run: `signoff run signoff/sibtick_kdist.toml` on 2026-12-22: SIGNOFF PASS. DRC: no violation in
+the kit's KLayout deck nor in Magic's full rules (density and antenna rules not run, as signoff
+notes). LVS: 57 devices and 15 ports match. Wiring capacitance 2578.5 fF (capacitance only), of
+which 0.34 pF touches VBP and 0.47 pF VBT, against an estimated 4 and 12 pF of gates on them.
+
+kdist_temp, schematic (the reruns above) against extracted layout (the sign-off run, and a
+scratch configuration with kdist_rout and kdist_en added, `signoff sim`, 2026-12-22):
+
+| bench | figure | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext |
+|---|---|---|---|---|
+| kdist_temp | drift_pct (row drift_bias, <= 0.8%) | 0.0818 / 0.0810 | 0.1231 / 0.1222 | 0.1008 / 0.1023 |
+| kdist_temp | ratio_27 | 0.99890 / 0.99889 | 0.99741 / 0.99740 | 1.00035 / 1.00034 |
+| kdist_temp | ir_27_ua / ic_27_ua | 40.019 / 39.974, 40.040 / 39.996 | 35.779 / 35.686, 35.798 / 35.705 | 46.091 / 46.106, 46.117 / 46.132 |
+| kdist_rout | rout_ir_mohm / rout_ic_mohm | 134.1 / 137.1, 134.2 / 137.2 | 82.2 / 88.4, 82.3 / 88.5 | 74.5 / 71.7, 74.1 / 71.3 |
+| kdist_en | settle_ns (row 300) | 8.9 / 34.3 | 8.8 / 44.0 | 8.8 / 28.1 |
+| kdist_en | ratio_final (at 3 us) | 0.99890 / 0.99884 | 0.96968 / 0.96961 | 1.0616 / 1.0616 |
+| kdist_en | idd_on_ua | 94.16 / 94.20 | 94.27 / 94.32 | 87.63 / 87.65 |
+
+The extracted currents are 0.05% higher, as in sibtick_gen: the extracted transistors carry no
+nrd/nrs. EN settles I_C/I_R to 0.05% in 28-44 ns in place of 9 ns: EN's rise steps the cascode
+drains, which couple into VCAS (+22 mV at tt against +5.6 mV in the schematic, scratch runs
+of the deck printing VCAS) through the cascodes' own drawing and the wiring beside them (VCAS-r2
+34 fF, VCAS-c2 12 fF in the extraction; moving r2's spine from 1.6 to 2.4 um off VCAS's took
+VCAS-r2 from 46 to 34 fF); the architecture's budget is 0.05% within 0.5 us.
+
+Mismatch, kdist_temp at tt, 30 samples (scratch configuration with a stretch row of 30 samples on
+the extracted netlist, and the same count on the schematic through sibtick.toml's mismatch row,
+2026-12-22): drift_pct 0.060-0.149% extracted, 0.060-0.134% schematic (sigma 0.021 / 0.020);
+ratio_27 sigma 0.35% / 0.28%; I_R sigma 0.33 / 0.36 uA. The draws differ between the two
+netlists (every extracted unit draws on its own, an m-device once scaled by its m), so the two
+agree within what 30 samples tell.
+
+The generator's loops with the extracted distribution as their load (scratch: gen_loop in the
+same scratch configuration): pm_ptat_deg 87.4 / 87.4 / 87.3 and pm_ctat_deg 78.2 / 71.9 / 83.3 at
+tt / ss_cold / ff_hot (schematic load 87.2 / 87.3 / 87.2 and 78.4 / 71.6 / 83.8); the PTAT loop's
+crossover falls 6% (55.0 against 58.8 kHz at tt) with the bias lines' wiring; err_ptat_mv and
+err_ctat_mv unchanged.
+
+### Design failures met (cause, fix)
+
+1. **Switch gates floating in the first extraction** (LVS: 25 nfet against 15). Cause: the
+   gate spines ENI and ENB go down to the bottom channel, but were drawn down from each net's
+   lowest tap, as the spines that go up are, so every tap above it was left off. Fix: spines to
+   the bottom channel start at their highest tap.
+2. **Guard rings half a grid step off** (li.1, li.3 at the array's top ring). Cause: 25 rows of
+   2.825 um are an odd number of 5 nm steps; the kit rounds its ring onto the grid, while the
+   script's formula put the strips that join a pair's rings, and the ring taps, 2.5 nm away, which
+   left 5 nm slivers of local interconnect. Fix: ring lines from the device's bounding box as
+   placed (0.265 um inside it).
+3. **N-well spacing** between the column pairs and between each slice's two PMOS (nwell.2a, wells
+   0.6-1.1 um apart). Fix: one n-well over the whole array and one over each PMOS pair, drawn to
+   the devices' boxes; drawn first to the ring lines, they left notches that failed the same rule.
+4. **mcon spacing on the one-device rings**: the ring tap beside the source strap's contact.
+   Fix: ring tap at the ring's corner.
+5. **Metal1 spacing at the inverters**: the via1 pad (0.32 um) on the 0.23 um drain contact
+   column came 0.12 um from the gate line. Fix: drain vias 0.05 um out of the column.
+6. **EN kicked the bias lines in the extracted cell.** First extraction: VCAS +27 mV, VBP
+   +2.3 mV, VBT +1.4 mV at EN's rise (schematic: +5.6 mV, 6 uV, 8 uV), I_C/I_R 0.07% low for
+   microseconds, still 0.05% low at 3 us (settle_ns 38 at tt, measured against that value).
+   Cause: the cascode drain stubs crossed the unit column to spines among the bias spines: the
+   b2 spine (0 to 0.67 V at EN) ran next to VBP's (12 fF), and r2 and c2 coupled 15 and 14 fF
+   into VBT.
+   Fix: cascode drains on spines at the right of the cascode column, no moving node within
+   1.6 um of VBP, VBT or VCAS, the top channel's tracks reordered (VBP-b2 0.1 fF, VBT-r2 0.9 fF):
+   VBP +0.7 mV, the values at 3 us equal the static ones, settle_ns 34 / 44 / 28. What is left is
+   VCAS's kick (above); a capacitor on VCAS would lower it, a circuit change not made here.
+
+### Not done
+
+- The extracted distribution is not back in the whole loop, and sibtick_gen's configuration
+  still loads it as its schematic (pending: extracted_core).
+- The spread of the periphery: the cell could shrink by about a fifth with the trim column, the
+  slices and the switches packed closer.
