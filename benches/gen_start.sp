@@ -5,6 +5,8 @@
 * i_min_ua: the smaller of I_P and I_T 100 us after the ramp; idd_gen_ua: the generator's own supply
 * current then; t_start_us: time from the start of the ramp until I_P and I_T both pass 90% of final.
 
+* The bias lines carry the core's estimated wire loads (spice/sibtick_wires.spice).
+.include ../spice/sibtick_wires.spice
 Vdd vdd 0 pwl(0 0 1m {vdd})
 vgen vdd vddg 0
 Ren vdd en 1k
@@ -18,6 +20,9 @@ Rt11 vdd tc1_1 1k
 Rt10 vdd tc1_0 1k
 xdut vddg 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xkd vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
+cw_vbp vbp 0 {cw_vbp}
+cw_vbt vbt 0 {cw_vbt}
+cw_vcas vcas 0 {cw_vcas}
 xr0 ir 0 0 sky130_fd_pr__res_high_po W=1.41 L=46.5
 xrc ic 0 0 sky130_fd_pr__res_high_po W=1.41 L=46.5
 xni ibi ibi 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

@@ -10,6 +10,9 @@ int_loop: integrator OTA in its charge-transfer configuration, loop gain and pha
 * so gm = 1/(Z*(B - r)) + s*C_INT, and the return ratio at the OTA input, T = gm*B/(U + s*C_INT*(1-B)),
 * is T = W/(1-W) with W = gm*B*Z. C_INT is read from a bench copy of the kit MIM of the same size.
 * pm_deg = 180 + phase(T) where |T| = 1.
+* Nets between blocks carry the core's estimated wire loads (spice/sibtick_wires.spice); CK64 also
+* 30 fF for the phase logic's clock inputs.
+.include ../spice/sibtick_wires.spice
 vdd vdd 0 {vdd}
 * V_R follows VBE (0.52 V at -40 C, 0.45 V at 27 C, 0.35 V at 125 C), with R0 as source impedance
 bvr vrs 0 v = 0.45 - 1.05e-3*(temper - 27)
@@ -38,6 +41,11 @@ xdut vdd 0 en vr vc phi phib phx phxb ibint vctrl sibtick_int
 xv2i vdd 0 en vctrl ibv2i ivco sibtick_v2i
 xvco vdd 0 en ivco ck sibtick_vco
 cck ck 0 30f
+cw_ck64 ck 0 {cw_ck64}
+cw_vctrl vctrl 0 {cw_vctrl}
+cw_ivco ivco 0 {cw_ivco}
+cw_vr vr 0 {cw_vr}
+cw_vc vc 0 {cw_vc}
 * DC loop only: VCTRL at the typical code's lock level (0.97 V at -40 C, 0.845 V at 27 C, 0.70 V at 125 C)
 bsh vctrl sh0 v = (0.845 - 1.65e-3*(temper - 27)) - (0.45 - 1.05e-3*(temper - 27))
 vdel sh0 sh dc 0

@@ -23,31 +23,39 @@ int_xfer: integrator lock-point offset at CK64 = 30, 64 and 125 MHz, transfer se
 *   cs_over_ci: C_S/C_INT from bench copies of the two kit MIMs
 .param tck = 33.333n
 .param tsw = {180n + 87.5*tck}
+* Nets between blocks carry the core's estimated wire loads (spice/sibtick_wires.spice); CK64 also
+* 30 fF for the phase logic's clock inputs.
+.include ../spice/sibtick_wires.spice
 vdd vdd 0 {vdd}
 btc tc 0 v = temper
 ven en0 0 pwl(0 0 100n 0 100.1n {vdd})
 ren en0 en 1k
 vck ck 0 pulse(0 {vdd} {180n + 0.5*tck - 25p} 50p 50p {0.5*tck - 50p} {tck})
 xph vdd 0 ck en clkout dsch phx phxb phch phchb phi phib sibtick_phase
-* phase loads: wires of the core (10-15 fF); PHI_DSCH also drives c0's ties and rc's inverter
-cdsch dsch 0 50f
-cch phch 0 15f
-cchb phchb 0 15f
-cphi phi 0 10f
-cphib phib 0 10f
-cphx phx 0 10f
-cphxb phxb 0 10f
+* phase loads: the core's wires, and the other cells' inputs: sibtick_rc's and sibtick_c0's on
+* PHI_DSCH (40 fF), sibtick_rc's NOR inputs on PHI_CH and PHI_CHB (3 fF), the pin's on CLK_OUT
+cdsch dsch 0 40f
+cch phch 0 3f
+cchb phchb 0 3f
 cclk clkout 0 20f
+cw_dsch dsch 0 {cw_dsch}
+cw_ch phch 0 {cw_ch}
+cw_chb phchb 0 {cw_chb}
+cw_int phi 0 {cw_int}
+cw_intb phib 0 {cw_intb}
+cw_xfer phx 0 {cw_xfer}
+cw_xferb phxb 0 {cw_xferb}
+cw_out clkout 0 {cw_out}
 * V_R follows VBE; off while EN is low, up over 20 ns after EN; R0 and its wire load
 bvr vrs 0 v = (0.45 - 1.05e-3*(temper - 27))*min(max((time - 100n)/20n, 0), 1)
 xr0 vr vrs 0 sky130_fd_pr__res_high_po w=1.41 l=48
-cwvr vr 0 20f
+cw_vr vr 0 {cw_vr}
 * VC: C0 and its wire load, set to V_R + d during PHI_CH by an ideal bench switch
 bvc vcs 0 v = v(vrs) + (time > tsw ? 20m : 0)
 sch vcs vc phch 0 swch
 .model swch sw vt={vdd/2} vh=0.1 ron=50 roff=1e13
 xc0 vc 0 sky130_fd_pr__cap_mim_m3_1 w=53 l=53
-cwvc vc 0 20f
+cw_vc vc 0 {cw_vc}
 * IB_INT and IB_V2I from kdist: off while EN is low
 bib1 vdd ibint i = 2u*min(max((time - 100n)/20n, 0), 1)
 rob1 vdd ibint 50meg
@@ -57,6 +65,9 @@ xdut vdd 0 en vr vc phi phib phx phxb ibint vctrl sibtick_int
 xv2i vdd 0 en vctrl ibv2i ivco sibtick_v2i
 xvco vdd 0 en ivco ckv sibtick_vco
 cck ckv 0 30f
+cw_ck64 ckv 0 {cw_ck64}
+cw_vctrl vctrl 0 {cw_vctrl}
+cw_ivco ivco 0 {cw_ivco}
 * bench copies of C_S and C_INT
 vcs1 cs1 0 dc 0 ac 1
 xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6

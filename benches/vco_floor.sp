@@ -3,6 +3,9 @@ vco_floor: the ring starts and runs on the V-to-I's floor current alone
 * IB_V2I (2 uA from kdist, off while EN is low) feeds the VCO's diode. EN rises at 100 ns.
 *   t_first_ns: first CK64 rising edge after EN;  f_floor_mhz: CK64 over 4 periods after 1 us
 *   i_off_ua: supply current of V2I and VCO while EN is low (kdist's source off)
+* Nets between blocks carry the core's estimated wire loads (spice/sibtick_wires.spice); CK64 also
+* 30 fF for the phase logic's clock inputs.
+.include ../spice/sibtick_wires.spice
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 100n 0 100.1n {vdd})
 ren en0 en 1k
@@ -13,6 +16,9 @@ rob vdd ibv2i 50meg
 xv2i vdd 0 en vctrl ibv2i ivco sibtick_v2i
 xvco vdd 0 en ivco ck sibtick_vco
 cck ck 0 30f
+cw_ck64 ck 0 {cw_ck64}
+cw_vctrl vctrl 0 {cw_vctrl}
+cw_ivco ivco 0 {cw_ivco}
 .control
 save ck vdd i(vdd)
 tran 0.2n 2u 0 0.2n

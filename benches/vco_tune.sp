@@ -5,6 +5,9 @@ vco_tune: VCO frequency against VCTRL through the V-to-I, and K' at the typical 
 * the quadratic through these three, at the run's temperature. vctrl_lock_v interpolates the curve
 * at f_typ, kprime_per_v = (1/f) df/dVCTRL there, and f_code0 / f_code511 (x1.35, x0.67 of f_typ)
 * give VCTRL and K' at the array's ends. i_lock_ua: supply current of V2I and VCO at the lock point.
+* Nets between blocks carry the core's estimated wire loads (spice/sibtick_wires.spice); CK64 also
+* 30 fF for the phase logic's clock inputs.
+.include ../spice/sibtick_wires.spice
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en0 en 1k
@@ -15,6 +18,9 @@ rov2i vdd ibv2i 50meg
 xv2i vdd 0 en vctrl ibv2i ivco sibtick_v2i
 xvco vdd 0 en ivco ck sibtick_vco
 cck ck 0 30f
+cw_ck64 ck 0 {cw_ck64}
+cw_vctrl vctrl 0 {cw_vctrl}
+cw_ivco ivco 0 {cw_ivco}
 * the run temperature as a node, for the control section
 btc tc 0 v = temper
 .control

@@ -5,8 +5,10 @@
 *   v2i -> IVCO -> vco -> CK64 -> phase -> CLK_OUT and the switch phases
 *
 * The leaf cells come from their own netlists (xschem, and the synthesized phase logic).
-* Estimated wire loads between the blocks, from a floorplan of about 150 x 120 um: the
-* analog nets run 50-100 um (met2/met3 at ~0.1-0.2 fF/um); each switch phase runs to its switches.
+* The estimated wire loads between the blocks are in spice/sibtick_wires.spice, which the block
+* benches use too.
+
+.include sibtick_wires.spice
 
 .subckt sibtick_core VDD VSS EN TC1[4] TC1[3] TC1[2] TC1[1] TC1[0] TC2[2] TC2[1] TC2[0]
 + CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] CLK_OUT
@@ -22,22 +24,22 @@ xvco   VDD VSS EN IVCO CK64 sibtick_vco
 xphase VDD VSS CK64 EN CLK_OUT PHI_DSCH PHI_XFER PHI_XFERB PHI_CH PHI_CHB PHI_INT PHI_INTB
 +      sibtick_phase
 
-* estimated wire loads
-cw_vbp   VBP   VSS 15f
-cw_vbt   VBT   VSS 15f
-cw_vcas  VCAS  VSS 15f
-cw_vr    VR    VSS 20f
-cw_ic    IC    VSS 10f
-cw_vc    VC    VSS 20f
-cw_vctrl VCTRL VSS 10f
-cw_ivco  IVCO  VSS 10f
-cw_ck64  CK64  VSS 10f
-cw_dsch  PHI_DSCH  VSS 15f
-cw_ch    PHI_CH    VSS 10f
-cw_chb   PHI_CHB   VSS 10f
-cw_int   PHI_INT   VSS 10f
-cw_intb  PHI_INTB  VSS 10f
-cw_xfer  PHI_XFER  VSS 10f
-cw_xferb PHI_XFERB VSS 10f
-cw_out   CLK_OUT   VSS 15f
+* estimated wire loads (spice/sibtick_wires.spice)
+cw_vbp    VBP       VSS {cw_vbp}
+cw_vbt    VBT       VSS {cw_vbt}
+cw_vcas   VCAS      VSS {cw_vcas}
+cw_vr     VR        VSS {cw_vr}
+cw_ic     IC        VSS {cw_ic}
+cw_vc     VC        VSS {cw_vc}
+cw_vctrl  VCTRL     VSS {cw_vctrl}
+cw_ivco   IVCO      VSS {cw_ivco}
+cw_ck64   CK64      VSS {cw_ck64}
+cw_dsch   PHI_DSCH  VSS {cw_dsch}
+cw_ch     PHI_CH    VSS {cw_ch}
+cw_chb    PHI_CHB   VSS {cw_chb}
+cw_int    PHI_INT   VSS {cw_int}
+cw_intb   PHI_INTB  VSS {cw_intb}
+cw_xfer   PHI_XFER  VSS {cw_xfer}
+cw_xferb  PHI_XFERB VSS {cw_xferb}
+cw_out    CLK_OUT   VSS {cw_out}
 .ends sibtick_core
