@@ -1,21 +1,28 @@
 * phase_timing: the phase logic's edges on transistors, with the loop's loads
 *
 * CK64 from a 1 kOhm source with 100 ps edges into sibtick_phase; PHI_DSCH, PHI_CH and PHI_CHB
-* drive sibtick_rc and sibtick_c0 (with 10/5/5 fF of wire), the other phases 60 fF each (the
-* integrator's switches, 1-2 fF of gate charge a phase, with a wire allowance kept from the first
-* cut), CLK_OUT a sky130_fd_sc_hd__clkbuf_4 input and 20 fF. Two copies: CK64 at 64 MHz
+* drive sibtick_rc and sibtick_c0, the other phases 50 fF each (the integrator's switches, 1-2 fF
+* of gate charge a phase, with the margin kept from the first cut), CLK_OUT a
+* sky130_fd_sc_hd__clkbuf_4 input and 20 fF; every net between blocks also carries the core's
+* estimated wire load (spice/sibtick_wires.spice), and I_R and I_C come with the capacitance of
+* sibtick_kdist's outputs (benches/kdist_out.spice). Two copies: CK64 at 64 MHz
 * (T = 15.625 ns) and at 125 MHz (T = 8 ns, the top of the loop's range). A third copy takes CK64
 * at 125 MHz with 0.5 ns edges (the VCO's output inverter gives 0.3 ns in the loop), its rc and c0
-* loads as capacitors (40 fF on PHI_DSCH, 12 fF on PHI_CH and PHI_CHB): the latches of the phase
-* logic must keep their order on a slow clock edge. In frame 2 (CK64 rises at 10 ns + n T, the
+* inputs as capacitors (40 fF on PHI_DSCH, 3 fF on PHI_CH and PHI_CHB: charge over a full swing in
+* a scratch run of the two cells, 37-41 fF and 2.9-3.4 fF over the corners) beside the wires: the latches
+* of the phase logic must keep their order on a slow clock edge. In frame 2 (CK64 rises at 10 ns + n T, the
 * edge n enters s = (n+1) mod 8) every time is taken at VDD/2: ch_t, the width of PHI_CH in T (4),
 * ch_err_ps its excess over 4 T; chb_ps, the width of the low PHI_CHB less 4 T; dsch_t and int_t,
 * the widths of PHI_DSCH and PHI_INT in T (1.5); gap_ch_t, from PHI_DSCH falling to PHI_CH rising,
 * gap_dsch_t from PHI_INT falling to PHI_DSCH rising (0.5 T each); clk_duty_pct of CLK_OUT;
-* cross_v, the voltage at which PHI_CH falling meets PHI_CHB rising (interpolated between the
+* win_ps, the charge window that the steering latch of sibtick_rc times: from PHI_CH rising to
+* PHI_CHB rising (at VDD/2), less 4 T; cross_v, the voltage at which PHI_CH falling meets PHI_CHB rising (interpolated between the
 * samples around the crossing). glitches: crossings of 20% and 80% of VDD by all outputs in frames
 * 1 and 2, less those of clean edges (0 when no output glitches). Each figure has the suffix _64,
 * _125 or _125s (the copy with slow edges), the CK64 frequency in MHz.
+
+.include ../spice/sibtick_wires.spice
+.include kdist_out.spice
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -29,15 +36,24 @@ rck ck_s ck 1k
 xph vdd 0 ck en clk_out dsch xfer xferb ch chb int intb sibtick_phase
 xbuf clk_out 0 0 vdd vdd clko sky130_fd_sc_hd__clkbuf_4
 cl0 clk_out 0 20f
-cl1 xfer 0 60f
-cl2 xferb 0 60f
-cl3 int 0 60f
-cl4 intb 0 60f
-cw1 dsch 0 10f
-cw2 ch 0 5f
-cw3 chb 0 5f
-ir vdd vr 40u
-ic vdd icn 40u
+cl1 xfer 0 50f
+cl2 xferb 0 50f
+cl3 int 0 50f
+cl4 intb 0 50f
+cw_ck64 ck 0 {cw_ck64}
+cw_out clk_out 0 {cw_out}
+cw_dsch dsch 0 {cw_dsch}
+cw_ch ch 0 {cw_ch}
+cw_chb chb 0 {cw_chb}
+cw_int int 0 {cw_int}
+cw_intb intb 0 {cw_intb}
+cw_xfer xfer 0 {cw_xfer}
+cw_xferb xferb 0 {cw_xferb}
+xir vdd 0 en vr kdist_out
+xic vdd 0 en icn kdist_out
+cw_vr vr 0 {cw_vr}
+cw_ic icn 0 {cw_ic}
+cw_vc vc 0 {cw_vc}
 xrc vdd 0 vr icn vc dsch ch chb sibtick_rc
 xc0 vc 0 vdd dsch lo hi lo hi hi lo lo hi lo sibtick_c0
 .ends
@@ -49,13 +65,22 @@ rck ck_s ck 1k
 xph vdd 0 ck en clk_out dsch xfer xferb ch chb int intb sibtick_phase
 xbuf clk_out 0 0 vdd vdd clko sky130_fd_sc_hd__clkbuf_4
 cl0 clk_out 0 20f
-cl1 xfer 0 60f
-cl2 xferb 0 60f
-cl3 int 0 60f
-cl4 intb 0 60f
+cl1 xfer 0 50f
+cl2 xferb 0 50f
+cl3 int 0 50f
+cl4 intb 0 50f
 cl5 dsch 0 40f
-cl6 ch 0 12f
-cl7 chb 0 12f
+cl6 ch 0 3f
+cl7 chb 0 3f
+cw_ck64 ck 0 {cw_ck64}
+cw_out clk_out 0 {cw_out}
+cw_dsch dsch 0 {cw_dsch}
+cw_ch ch 0 {cw_ch}
+cw_chb chb 0 {cw_chb}
+cw_int int 0 {cw_int}
+cw_intb intb 0 {cw_intb}
+cw_xfer xfer 0 {cw_xfer}
+cw_xferb xferb 0 {cw_xferb}
 .ends
 
 x64  vdd en lo hi clk64 dsch64 xfer64 xferb64 ch64 chb64 int64 intb64 ph tper=15.625n
@@ -136,6 +161,7 @@ foreach f 64 125 125s
   let ch_t_$f = (tc[3] - tc[2])/tp
   let ch_err_ps_$f = 1e12*(tc[3] - tc[2] - 4*tp)
   let chb_ps_$f = 1e12*(tc[5] - tc[4] - 4*tp)
+  let win_ps_$f = 1e12*(tc[5] - tc[2] - 4*tp)
   let dsch_t_$f = (tc[1] - tc[0])/tp
   let int_t_$f = (tc[8] - tc[7])/tp
   let gap_ch_t_$f = (tc[2] - tc[1])/tp
@@ -150,8 +176,8 @@ foreach f 64 125 125s
   let db = v(ch$f)[km] - v(chb$f)[km]
   let cross_v_$f = v(ch$f)[km-1] + (v(ch$f)[km] - v(ch$f)[km-1])*da/(da - db)
 end
-print ch_t_64 ch_err_ps_64 chb_ps_64 dsch_t_64 int_t_64 gap_ch_t_64 gap_dsch_t_64 clk_duty_pct_64 cross_v_64 glitches_64
-print ch_t_125 ch_err_ps_125 chb_ps_125 dsch_t_125 int_t_125 gap_ch_t_125 gap_dsch_t_125 clk_duty_pct_125 cross_v_125 glitches_125
-print ch_t_125s ch_err_ps_125s chb_ps_125s dsch_t_125s int_t_125s gap_ch_t_125s gap_dsch_t_125s clk_duty_pct_125s cross_v_125s glitches_125s
+print ch_t_64 ch_err_ps_64 chb_ps_64 win_ps_64 dsch_t_64 int_t_64 gap_ch_t_64 gap_dsch_t_64 clk_duty_pct_64 cross_v_64 glitches_64
+print ch_t_125 ch_err_ps_125 chb_ps_125 win_ps_125 dsch_t_125 int_t_125 gap_ch_t_125 gap_dsch_t_125 clk_duty_pct_125 cross_v_125 glitches_125
+print ch_t_125s ch_err_ps_125s chb_ps_125s win_ps_125s dsch_t_125s int_t_125s gap_ch_t_125s gap_dsch_t_125s clk_duty_pct_125s cross_v_125s glitches_125s
 .endc
 .end

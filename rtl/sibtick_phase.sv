@@ -38,19 +38,31 @@
 // NOR's series-PMOS threshold, after u1's latch has closed; a slow CK64 edge only widens that
 // order (benches/phase_timing.sp runs a copy with 0.5 ns edges).
 //
-// PHI_CH and PHI_CHB are two dfrtp_1 on the same edge with D = m0 and !m0, settled half a period
-// before it: the charge window opens on a rising PHI_CH and closes on a rising PHI_CHB through
-// equal cells. Latches were tried there: their output rises 130 ps slower than it falls and the
-// steering crossed at 0.3 V, both switches open. PHI_CHB carries its steering switch alone;
-// PHI_CH also carries m1's D and the PHI_INT decode (~3 fF), so at the end of the window PHI_CHB
-// crosses mid-supply 14-17 ps before PHI_CH falls through it (tt, ff_hot; 3 ps after at ss_cold),
-// the make-before-break order that sibtick_rc needs there, as in the first cut: with the decode
-// load on PHI_CHB instead, the window that C0 sees lost 9 ps at tt and 11 ps at ff_hot. Both are
-// reset, so both steering switches are open while EN is low (the charge current is off then)
-// with no gate on either path. While EN is low every latch and flip-flop is reset: PHI_DSCH and
-// PHI_XFER high (C0 starts the first frame discharged), PHI_INT and CLK_OUT low.
+// PHI_CH and PHI_CHB are two equal flip-flops on the same edge with D = m0 and !m0, settled half
+// a period before it: the charge window opens on a rising PHI_CH and closes on a rising PHI_CHB,
+// each through an equal NOR of the latch that drives the steering switches inside sibtick_rc
+// (break before make at both ends, whatever the two nets' skew). So the window is the time between
+// two rising edges of equal cells, and their loads must be equal: PHI_CH and PHI_CHB carry their
+// wire and a NOR input each and nothing else. The logic that needs u0 takes it from the
+// flip-flops' complement outputs, one input each: m1's D from PHI_CHB's Q_N (= u0), the PHI_INT
+// decode from PHI_CH's Q_N (= !u0). With m1's D and the decode on PHI_CH itself (~3 fF more
+// there), PHI_CH rose later and the window read 42 ps shorter at tt (-18 against +20 ps at lock,
+// rc_window; the design review, DR12). Latches were tried for PHI_CH and PHI_CHB: their output
+// rises 130 ps slower than it falls.
+// While EN is low PHI_CH is reset low and PHI_CHB set high: I_C has its path through the dump
+// resistor of sibtick_rc from the moment EN turns it on, so its cascode never leaves saturation
+// (with both low, I_C charged the IC node to 0.97 V in the 54 ns before the first PHI_CHB edge at
+// ss_cold, and the bias lines took ~100 ns to recover: the design review, DR13); both low would
+// also leave the NOR latch of sibtick_rc in either state. A reset and a set flip-flop of the
+// library are different cells with different clock-to-output delays, so both are dfbbp_1
+// (asynchronous set and reset): PHI_CH's uses its reset, PHI_CHB's its set, and with EN high both
+// cells see the same levels on every pin but D, and time their edges alike. (A dfbbp_1 rises
+// 70-230 ps slower than it falls; only its rising edges time the window.)
+// The rest is reset while EN is low: PHI_DSCH and PHI_XFER high (C0 starts the first frame
+// discharged), PHI_INT and CLK_OUT low.
 //
 // Kit cells are instantiated where synthesis cannot be told the structure:
+// - PHI_CH and PHI_CHB's flip-flops, two dfbbp_1 (above: a reset and a set cell would not match);
 // - gm, the masters' gate, is a clock gate: one nor2 of CK64 and !b0 with the threshold order
 //   argued above (synthesis picks a nor2b with its own inverter on b0, or moves the logic);
 // - the decodes and the output stage. Synthesis would make PHI_DSCH and PHI_XFER one net (equal
@@ -80,22 +92,23 @@ module sibtick_phase (
     logic b0;           // state LSB, CLK_OUT
     logic m0, m1;       // masters: u advanced by half a period
     logic u1;           // slave of m1
-    logic ch, chb;      // u0 and its complement, on matched flip-flops
+    wire  ch, chb;      // u0 and its complement, on matched flip-flops
+    wire  m0n = !m0;    // chb's D
+    wire  ch_qn, chb_qn;  // the flip-flops' complement outputs: !u0 and u0, for the logic
     wire  b0n = !b0;
     wire  gm;           // masters' gate: CK64 low in an odd state
     wire  dsch_n;       // PHI_DSCH decoded, before the drivers
     wire  xb;           // its complement, driving PHI_DSCH and PHI_XFER
 
     always_ff @(posedge CK64 or negedge EN)
-        if (!EN) begin
-            b0  <= 1'b0;
-            ch  <= 1'b0;
-            chb <= 1'b0;
-        end else begin
-            b0  <= b0n;
-            ch  <= m0;
-            chb <= !m0;
-        end
+        if (!EN) b0 <= 1'b0;
+        else     b0 <= b0n;
+
+    // u0 (PHI_CH), reset low, and its complement (PHI_CHB), set high, on equal cells
+    sky130_fd_sc_hd__dfbbp_1 i_ch  (.CLK(CK64), .D(m0),  .RESET_B(EN),   .SET_B(1'b1), .Q(ch),
+                                    .Q_N(ch_qn));
+    sky130_fd_sc_hd__dfbbp_1 i_chb (.CLK(CK64), .D(m0n), .RESET_B(1'b1), .SET_B(EN),   .Q(chb),
+                                    .Q_N(chb_qn));
 
     sky130_fd_sc_hd__nor2_1 i_gm (.A(CK64), .B(b0n), .Y(gm));
 
@@ -105,7 +118,7 @@ module sibtick_phase (
             m1 <= 1'b0;
         end else if (gm) begin
             m0 <= !u1;
-            m1 <= ch;
+            m1 <= chb_qn;   // u0, from PHI_CHB's flip-flop
         end
 
     always_latch
@@ -128,8 +141,8 @@ module sibtick_phase (
     sky130_fd_sc_hd__inv_1    i_dschd (.A(xb), .Y(PHI_DSCH));
     sky130_fd_sc_hd__inv_1    i_xfer  (.A(xb), .Y(PHI_XFER));
 
-    // PHI_INT = m1 & !u0, u0 taken from PHI_CH; PHI_INTB one inverter after.
-    sky130_fd_sc_hd__and2b_1  i_int   (.A_N(ch), .B(m1), .X(PHI_INT));
+    // PHI_INT = m1 & !u0, !u0 taken from PHI_CH's flip-flop (Q_N); PHI_INTB one inverter after.
+    sky130_fd_sc_hd__and2_1   i_int   (.A(ch_qn), .B(m1), .X(PHI_INT));
     sky130_fd_sc_hd__inv_1    i_intb  (.A(PHI_INT), .Y(PHI_INTB));
 
 endmodule

@@ -52,9 +52,10 @@ foreach {- name ports} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $k
 # sibtick_int (0.84/0.15 NMOS or 0.84/0.35 PMOS: 1-2 fF of gate charge a phase) and ~10 fF of
 # wire: strength 1 (benches/phase_timing.sp still loads them with 60 fF: PHI_INT rises in 0.96 ns
 # and falls in 0.38 ns at tt, 10-90%). PHI_DSCH drives gates in sibtick_rc and the ties of
-# sibtick_c0 (39 fF) and its wire: an inv_1. PHI_CH and PHI_CHB drive one steering switch each
-# (~12 fF): strength 1, on equal cells (the charge window opens on one and closes on the other;
-# the RTL sets which logic each of them loads). CLK_OUT has a clkbuf_4 input, 20 fF and its
+# sibtick_c0 (39 fF) and its wire: an inv_1. PHI_CH and PHI_CHB drive one NOR input each of the
+# steering latch in sibtick_rc (3 fF) and their wires (10 fF): two dfbbp_1, instantiated in the
+# RTL, equal cells with equal loads (the charge window opens on one and closes on the other; the
+# logic takes u0 from their complement outputs). CLK_OUT has a clkbuf_4 input, 20 fF and its
 # wire: strength 2 for its duty. Each driver is its own cell; larger strengths only cost
 # simulation time (the kit draws them as more transistors). The table sets the strength of each
 # port's driver cell.

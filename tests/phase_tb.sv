@@ -4,12 +4,13 @@
 // table, kept here from its own state counter: state s advances on rising CK64 edges from 0
 // after EN rises; PHI_CH is high for s = 2..5, PHI_INT from s = 6 to mid s = 7, PHI_DSCH and
 // PHI_XFER from s = 0 to mid s = 1, CLK_OUT = s odd, complements inverted; while EN is low, the
-// outputs of state 0 with PHI_CHB low (both steering switches open); after EN rises and before
-// the first rising edge, the flip-flops hold their reset values.
+// outputs of state 0 with PHI_CHB high (the dump path open for I_C, the design review, DR13);
+// after EN rises and before the first rising edge, the flip-flops hold their reset values.
 // EN is dropped three times mid-frame to check the asynchronous reset; it rises twice while CK64
 // is low and twice while it is high (once after a 3 ns drop within one half period). Then, eight
 // times, every storage element of the design (b0, ch, chb, m0, m1, u1) is overwritten with random
-// values at a random instant: one frame later the outputs must follow the table again from the
+// values at a random instant (b0, m0, m1, u1 at once; ch and chb, instantiated flip-flops, through
+// their D inputs forced over the next rising edge): one frame later the outputs must follow the table again from the
 // state held in b0, u1 and ch (any state reaches a legal one within a frame), checked for two
 // frames. Any miss, or an unknown output after reset, ends the run with a non-zero exit status.
 `timescale 1ns/1ps
@@ -32,13 +33,13 @@ module phase_tb;
         else begin s_ref <= (s_ref + 1) % 8; run <= 1'b1; end
 
     // Expected value of each output for state s, first (h = 0) or second (h = 1) half of T.
-    // While EN is low the outputs are those of state 0, but for PHI_CHB (low: both steering
-    // switches open while the charge current is off); before the first rising edge after EN,
-    // the flip-flops hold their reset values.
+    // While EN is low the outputs are those of state 0 (PHI_CH low, PHI_CHB high: I_C has its
+    // dump path from the moment EN turns it on); before the first rising edge after EN, the
+    // flip-flops hold their reset values, which are the same.
     function automatic logic [7:0] expect_out(int s, int h, bit en_now, bit ran);
         logic c_out, c_dsch, c_xfer, c_ch, c_chb, c_int;
         if (!en_now || !ran) begin
-            c_out = 1'b0; c_ch = 1'b0; c_chb = 1'b0; c_int = 1'b0; c_xfer = 1'b1;
+            c_out = 1'b0; c_ch = 1'b0; c_chb = 1'b1; c_int = 1'b0; c_xfer = 1'b1;
             c_dsch = 1'b1;
         end else begin
             c_out  = s[0];
@@ -81,9 +82,14 @@ module phase_tb;
         repeat (8) begin
             #($urandom_range(1000, 15625) * 1ps);
             skip = 1'b1;
-            dut.b0 = $urandom; dut.ch = $urandom; dut.chb = $urandom;
-            dut.m0 = $urandom; dut.m1 = $urandom; dut.u1 = $urandom;
-            repeat (8) @(posedge ck);
+            dut.b0 = $urandom; dut.m0 = $urandom; dut.m1 = $urandom; dut.u1 = $urandom;
+            if ($urandom % 2) force dut.i_ch.D = 1'b1; else force dut.i_ch.D = 1'b0;
+            if ($urandom % 2) force dut.i_chb.D = 1'b1; else force dut.i_chb.D = 1'b0;
+            @(posedge ck);
+            #1;
+            release dut.i_ch.D;
+            release dut.i_chb.D;
+            repeat (7) @(posedge ck);
             #1;
             // the state that the design holds: s = 2*G^-1(u1, u0) + b0, u0 on PHI_CH
             case ({dut.u1, dut.ch})

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sibtick_rc: R0, charge-current steering and discharge of the Sibtick front end} -400 -700 0 0 0.5 0.5 {}
-T {V_R = I_R*R0 on VR. I_C goes to VC in PHI_CH, else to the dump resistor (node near V_R).} -400 -650 0 0 0.3 0.3 {}
+T {V_R = I_R*R0 on VR. I_C goes to VC in PHI_CH, else to the dump resistor (a copy of R0: node at V_R).} -400 -650 0 0 0.3 0.3 {}
 T {VC is discharged to VSS in PHI_DSCH. Sizes are for ss, -40 C, 1.62 V (V_R <= 0.53 V there).} -400 -620 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -380 -540 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -510 0 0 {name=p2 lab=VSS}
@@ -25,21 +25,26 @@ C {sky130_fd_pr/res_high_po.sym} 0 -180 0 0 {name=R0B W=1.41 L=23.1 model=res_hi
 C {devices/lab_pin.sym} 0 -210 0 1 {name=l4 lab=R0M}
 C {devices/lab_pin.sym} 0 -150 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD W=0.35 L=10.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RDA W=1.41 L=23.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l7 lab=DUMP}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l8 lab=DM}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l9 lab=VSS}
-T {dump resistor 0.35/10.3, 11.2 kOhm like R0: IC sits at V_R + the switch drop both when dumping and
-at the end of PHI_CH, so the charge of its capacitance returns (each fF with 40 mV between the two
-levels would be 1 ps of window), and IC stays below 0.6 V at ss, -40 C (V_R 0.53 V); 12.4 kOhm
-gave a 40 ps shorter window offset but 0.65 V there. Narrowest width: least capacitance on the dump node} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RDB W=1.41 L=23.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 70 0 1 {name=l69 lab=DM}
+C {devices/lab_pin.sym} 0 130 0 1 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l71 lab=VSS}
+T {dump resistor RDA + RDB, a copy of R0 (same width, segments and heads): I_C is dumped at the level
+that ends a charge at lock, V_R + the switch drop, at every corner. IC carries ~100 fF (the 70 cascodes
+of kdist's I_C and its EN switches), whose charge returns only if IC leaves and ends the window at the
+same level: about 2.7 ps of window per mV between them. The first cut's 0.35/10.3 (narrow, more head
+resistance) sat 10-15 mV off at ss_cold and ff_hot: -36 and +27 ps (the design review, DR12)} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MCH W=2 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l10 lab=IC}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=VC}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l12 lab=PHI_CH}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l12 lab=CHG}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l13 lab=VSS}
 T {steering, lvt 2/0.35: Vth 0.71 V at ss, -40 C with 0.53 V on the source, so 0.38 V overdrive
 at 1.62 V (L 0.15 gives 0.79 V); IC 46 mV above VC at 40 uA (69 mV at ss, -40 C); a matched pair} 60 180 0 0 0.25 0.25 {}
@@ -49,10 +54,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l14 lab=IC}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l15 lab=DUMP}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l16 lab=PHI_CHB}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l16 lab=DUG}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l17 lab=VSS}
-T {equal to MCH: the window opens on PHI_CH and closes on PHI_CHB (matched flip-flops), make-
-before-break since the switch to the lower node (VC at 0, or the dump node decayed) turns on first} 60 300 0 0 0.25 0.25 {}
+T {equal to MCH (equal drops: the dump level tracks the level at the end of a charge)} 60 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MDS W=10 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -166,3 +170,89 @@ C {devices/capa.sym} 500 440 0 0 {name=CWDU m=1 value=1f footprint=1206 device="
 C {devices/lab_pin.sym} 500 410 0 1 {name=l67 lab=DUMP}
 C {devices/lab_pin.sym} 500 470 0 1 {name=l68 lab=VSS}
 T {estimated wire load} 540 430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MNCPA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l101 lab=NCM}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l102 lab=PHI_CHB}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l103 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -180 0 0 {name=MNCPB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 -210 0 1 {name=l104 lab=NCM}
+C {devices/lab_pin.sym} 920 -150 0 1 {name=l105 lab=CHG}
+C {devices/lab_pin.sym} 880 -180 0 0 {name=l106 lab=DUG}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l107 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=MNCNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 -90 0 1 {name=l108 lab=CHG}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l110 lab=PHI_CHB}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=l111 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=MNCNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l112 lab=CHG}
+C {devices/lab_pin.sym} 920 90 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l114 lab=DUG}
+C {devices/lab_pin.sym} 920 60 0 1 {name=l115 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MNDPA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l116 lab=VDD}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l117 lab=NDM}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l118 lab=PHI_CH}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l119 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -180 0 0 {name=MNDPB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -210 0 1 {name=l120 lab=NDM}
+C {devices/lab_pin.sym} 1320 -150 0 1 {name=l121 lab=DUG}
+C {devices/lab_pin.sym} 1280 -180 0 0 {name=l122 lab=CHG}
+C {devices/lab_pin.sym} 1320 -180 0 1 {name=l123 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MNDNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -90 0 1 {name=l124 lab=DUG}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 1280 -60 0 0 {name=l126 lab=PHI_CH}
+C {devices/lab_pin.sym} 1320 -60 0 1 {name=l127 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MNDNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l128 lab=DUG}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 1280 60 0 0 {name=l130 lab=CHG}
+C {devices/lab_pin.sym} 1320 60 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MDUD W=0.84 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l132 lab=IC}
+C {devices/lab_pin.sym} 920 330 0 1 {name=l133 lab=IC}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l134 lab=CHG}
+C {devices/lab_pin.sym} 920 300 0 1 {name=l135 lab=VSS}
+T {local drivers of the steering gates: two matched NOR2 (NMOS 0.84/0.15, series PMOS 1.68/0.15), cross-
+coupled for non-overlap. CHG (MCH) = NOR(PHI_CHB, DUG), DUG (MDU) = NOR(PHI_CH, CHG). The window opens as
+PHI_CH rises and DUG falls (MDU off; CHG rises only after it) and closes as PHI_CHB rises and CHG falls
+(MCH off; DUG rises only after it): both edges are the falling edges of equal gates from the rising
+edges of matched flip-flops, and the phase nets carry only a NOR input each (~4 fF), not a switch gate.
+Break before make at the close: the dump node has decayed to 0 V during PHI_CH, and with MDU on while MCH
+was still on it drained V_C through both switches (-65 to -77 ps at ff_hot). Between the two, I_C
+charges IC for a gate delay (~20 mV). While EN is low (PHI_CH low, PHI_CHB high) MDU is on: I_C has its
+path from the moment EN turns it on} 860 -460 0 0 0.25 0.25 {}
+T {dummy on IC, lvt 0.84/0.35 (0.42 of MDU), gate CHG: it takes back from IC the channel charge that MDU
+leaves there as it turns off at the opening (IC passes it on to VC; the rest goes to the dump node),
+and returns its own as MCH opens at the close. Without it the window read -18 to -53 ps at lock
+(rc alone, tt/ss_cold/ff_hot); 0.70 um gave +8 to +16 ps, 0.84 um +21 to +24 ps (flattest over
+corners), 1.0 um +31 to +36 ps} 940 280 0 0 0.25 0.25 {}
