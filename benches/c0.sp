@@ -6,19 +6,35 @@
 * the switches' charge injection) to VT = 0.45 V, the lock level V_R at 27 C. A transient is used
 * and not .ac: an off bit's bottom plate floats, and its voltage (with it the junction capacitance
 * that the loop sees) follows from the charge that the tie left, which an operating point does not
-* know. The bits are separate circuits at equal V_C, so C(code) = C(0) + the sum of the one-hot
-* increments; 12 copies run side by side (codes 0, 2^i, 511 and 178; 511 and 178 check the sum).
+* know. One front end (sibtick_rc and sibtick_c0, VC with the core's wire load) is measured at
+* codes 0, 2^i, 511 and 178, one transient each (alterparam and reset keep the same circuit, and
+* under mismatch the same draw). The bits are separate circuits at equal V_C, so
+* C(code) = C(0) + the sum of the one-hot increments; codes 511 and 178 check that sum.
 *
-* Figures. c0_pf, cfull_pf, c178_pf: C at codes 0, 511, 178 (pF). step_max_pct, step_min_pct: the
-* largest and smallest of the 511 steps, as % of C at the lower code. off_share_pct: the part of
-* C(178) due to the off units, C(178) - (C(511) - 511 u) - 178 u, with u the unit by the kit's law
-* at this corner (u_ff). sum_err_pct: the sum of increments against the copies at 511 and 178.
-* r0_27_kohm: R0 of sibtick_rc, measured at this temperature and taken back to 27 C with the body
-* TC of res_high_po (the bias currents' TC cancels R0's; the heads, ~4% of R0, have none, so this
-* is within 0.2%). Bracket by the kit's law, with I_C/I_R = 1: f_code0_mhz, f_full_mhz = 2/(R0*C)
-* at codes 0 and 511 (rows: >= 33.6 at the slow corner, <= 30.4 at the fast one, each less 0.8%
-* drift allowance), and code_32mhz, the code nearest 32 MHz were this corner the typical one.
+* Table. The deck writes c0_table.txt in its run folder: "code c_ff" for all 512 codes (C in fF,
+* six significant digits), after comment lines giving the temperature and supply, and a last line
+* "end" (a cut table is then seen as cut). With samples
+* each run (sample) writes its own table: the real-number model takes each sample's C0 from it.
+* scripts/c0step.tcl (the bench's post) reads the table and prints step_worst_pct and
+* step_worst_code (the largest step C(k+1)/C(k) - 1 over the 511 steps, in %, and its k) and
+* step_least_pct, step_least_code (the smallest, above zero where C0 is monotonic).
+*
+* Figures of the deck. c0_pf, cfull_pf, c178_pf: C at codes 0, 511, 178 (pF). step_lsb_ff: the
+* increment of bit 0. off_share_pct: the part of C(178) due to the off units,
+* C(178) - (C(511) - 511 u) - 178 u, with u the unit by the kit's law at this corner (u_ff).
+* sum_err_pct: the sum of increments against the runs at 511 and 178. r0_27_kohm: R0 of
+* sibtick_rc at this temperature (I_R into it), taken back to 27 C with the body TC of res_high_po
+* (the bias currents' TC cancels R0's; the heads, ~4% of R0, have their own, so this is within
+* 0.5% at -40 C: the design review, DR17). Bracket by the kit's law, with I_C/I_R = 1:
+* f_code0_mhz, f_full_mhz = 2/(R0*C) at codes 0 and 511 (rows: >= 33.6 at the slow corner,
+* <= 30.4 at the fast one, each less 0.8% drift allowance), and code_32mhz, the code nearest
+* 32 MHz were this corner the typical one.
 
+.include ../spice/sibtick_wires.spice
+.include kdist_out.spice
+
+.func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}
+.param code = 0
 .param iq = 100u
 .param ton = 25n
 
@@ -26,35 +42,36 @@ vdd vdd 0 {vdd}
 * PHI_DSCH high until 20 ns, 100 ps edge, through the source resistance of a logic output
 vds dsch_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rds dsch_s dsch 100
-* static code levels through 1 kOhm
-rhi hi vdd 1k
-rlo lo 0 1k
-* R0 at this corner: I_R (40 uA) into VR of copy 0
-ir vdd vr0 40u
-rvrx vrx 0 1meg
-
-.subckt c0copy vdd dsch vc vr b8 b7 b6 b5 b4 b3 b2 b1 b0
+cw_dsch dsch 0 {cw_dsch}
+* code pins, each through 1 kOhm
+vb8 b8s 0 {vdd*bit(code, 8)}
+vb7 b7s 0 {vdd*bit(code, 7)}
+vb6 b6s 0 {vdd*bit(code, 6)}
+vb5 b5s 0 {vdd*bit(code, 5)}
+vb4 b4s 0 {vdd*bit(code, 4)}
+vb3 b3s 0 {vdd*bit(code, 3)}
+vb2 b2s 0 {vdd*bit(code, 2)}
+vb1 b1s 0 {vdd*bit(code, 1)}
+vb0 b0s 0 {vdd*bit(code, 0)}
+rb8 b8s b8 1k
+rb7 b7s b7 1k
+rb6 b6s b6 1k
+rb5 b5s b5 1k
+rb4 b4s b4 1k
+rb3 b3s b3 1k
+rb2 b2s b2 1k
+rb1 b1s b1 1k
+rb0 b0s b0 1k
+* I_R (R0 of this corner) and I_C, dumped (PHI_CH low, PHI_CHB high: the steering switch's drain at
+* its level in the loop), each with the capacitance of kdist's output
+xir vdd 0 vdd vr kdist_out
+xic vdd 0 vdd ic kdist_out
+cw_vr vr 0 {cw_vr}
+cw_ic ic 0 {cw_ic}
+cw_vc vc 0 {cw_vc}
 xrc vdd 0 vr ic vc dsch 0 vdd sibtick_rc
-* I_C, dumped (PHI_CHB high): keeps the steering switch's drain at its level in the loop
-iic vdd ic 40u
 xc0 vc 0 vdd dsch b8 b7 b6 b5 b4 b3 b2 b1 b0 sibtick_c0
 iq 0 vc pwl(0 0 {ton} 0 {ton+0.1n} {iq})
-.ends
-
-* code pins: CODE[8] first
-x0   vdd dsch vc0   vr0 lo lo lo lo lo lo lo lo lo c0copy
-xb0  vdd dsch vcb0  vrx lo lo lo lo lo lo lo lo hi c0copy
-xb1  vdd dsch vcb1  vrx lo lo lo lo lo lo lo hi lo c0copy
-xb2  vdd dsch vcb2  vrx lo lo lo lo lo lo hi lo lo c0copy
-xb3  vdd dsch vcb3  vrx lo lo lo lo lo hi lo lo lo c0copy
-xb4  vdd dsch vcb4  vrx lo lo lo lo hi lo lo lo lo c0copy
-xb5  vdd dsch vcb5  vrx lo lo lo hi lo lo lo lo lo c0copy
-xb6  vdd dsch vcb6  vrx lo lo hi lo lo lo lo lo lo c0copy
-xb7  vdd dsch vcb7  vrx lo hi lo lo lo lo lo lo lo c0copy
-xb8  vdd dsch vcb8  vrx hi lo lo lo lo lo lo lo lo c0copy
-xall vdd dsch vc511 vrx hi hi hi hi hi hi hi hi hi c0copy
-* 178 = 0 1011 0010
-x178 vdd dsch vc178 vrx lo hi lo hi hi lo lo hi lo c0copy
 
 * the kit's law for the unit at this corner (fF), and the body TC factor of R0 from 27 C to this
 * temperature, for the control section
@@ -63,65 +80,85 @@ x178 vdd dsch vc178 vrx lo hi lo hi hi lo lo hi lo c0copy
 .param tc2r = tc2sky130_fd_pr__res_generic_pobody
 bu ukit 0 v={u_kit*1e15}
 btc rtc 0 v={(1+tc1r*(temper-30)+tc2r*(temper-30)*(temper-30))/(1+tc1r*(27-30)+tc2r*(27-30)*(27-30))}
+btp tp 0 v={temper}
+bvd vd 0 v={vdd}
 
 .control
 set num_threads=1
-save v(vc0) v(vcb0) v(vcb1) v(vcb2) v(vcb3) v(vcb4) v(vcb5) v(vcb6) v(vcb7) v(vcb8) v(vc511) v(vc178) v(vr0) v(ukit) v(rtc)
-tran 0.05n 80n
+option numdgt=9
+save v(vc) v(vr) v(ukit) v(rtc) v(tp) v(vd)
 let iq = 100e-6
 let vt = 0.45
 let tq = 25.05e-9
-* C of each copy (pF). V_C rises monotonically, so it crosses VT after its last sample below VT
+* C at each code (pF). V_C rises monotonically, so it crosses VT after its last sample below VT
 * (interpolated); V0 is the last sample before 24.9 ns.
-let tt = time
-let nb = length(tt)
-let i0 = mean(tt lt 24.9e-9)*nb - 1
-foreach n vc0 vcb0 vcb1 vcb2 vcb3 vcb4 vcb5 vcb6 vcb7 vcb8 vc511 vc178
-  let vv = v($n)
+let codes = vector(12)
+let codes[0] = 0
+let codes[1] = 1
+let codes[2] = 2
+let codes[3] = 4
+let codes[4] = 8
+let codes[5] = 16
+let codes[6] = 32
+let codes[7] = 64
+let codes[8] = 128
+let codes[9] = 256
+let codes[10] = 511
+let codes[11] = 178
+let cm = vector(12)
+let n = 0
+while n < 12
+  let cn = codes[n]
+  alterparam code = $&cn
+  reset
+  tran 0.05n 80n
+  let tt = time
+  let nb = length(tt)
+  let i0 = mean(tt lt 24.9e-9)*nb - 1
+  let vv = v(vc)
   let ix = mean(vv lt vt)*nb
   if ix > nb - 1
-    echo "error: $n does not reach VT"
+    echo "error: V_C does not reach VT at code $&cn"
     quit 1
   end
-  let v0_$n = vv[i0]
   let tx = tt[ix-1] + (vt - vv[ix-1])*(tt[ix] - tt[ix-1])/(vv[ix] - vv[ix-1])
-  let c_$n = 1e12*iq*(tx - tq)/(vt - v0_$n)
+  let c_n = 1e12*iq*(tx - tq)/(vt - vv[i0])
+  let cm[$&n] = c_n
+  let vr = v(vr)
+  let r0_kohm = vr[nb-1]/40e-6*1e-3
+  let rtcv = v(rtc)
+  let rtc0 = rtcv[0]
+  let ukv = v(ukit)
+  let u_ff = ukv[0]
+  let tpv = v(tp)
+  let temp_c = tpv[0]
+  let vdv = v(vd)
+  let vdd_v = vdv[0]
+  let n = n + 1
 end
 * one-hot increments (pF)
 let d = vector(9)
-let d[0] = c_vcb0 - c_vc0
-let d[1] = c_vcb1 - c_vc0
-let d[2] = c_vcb2 - c_vc0
-let d[3] = c_vcb3 - c_vc0
-let d[4] = c_vcb4 - c_vc0
-let d[5] = c_vcb5 - c_vc0
-let d[6] = c_vcb6 - c_vc0
-let d[7] = c_vcb7 - c_vc0
-let d[8] = c_vcb8 - c_vc0
-* C at all 512 codes, and the 511 steps
+let i = 0
+while i < 9
+  let d[$&i] = cm[$&i + 1] - cm[0]
+  let i = i + 1
+end
+* C at all 512 codes
 let k = vector(512)
-let ck = c_vc0 + 0*k
+let ck = cm[0] + 0*k
 let i = 0
 while i < 9
   let bit = floor(k/(2^i)) - 2*floor(k/(2^(i+1)))
   let ck = ck + bit*d[i]
   let i = i + 1
 end
-let pct = 100*(ck[1,511] - ck[0,510])/ck[0,510]
-let c0_pf = c_vc0
-let cfull_pf = c_vc511
-let c178_pf = c_vc178
-let sum_err_pct = 100*max(abs(ck[511]/c_vc511 - 1), abs(ck[178]/c_vc178 - 1))
-let step_max_pct = vecmax(pct)
-let step_min_pct = vecmin(pct)
+let c0_pf = cm[0]
+let cfull_pf = cm[10]
+let c178_pf = cm[11]
+let sum_err_pct = 100*max(abs(ck[511]/cfull_pf - 1), abs(ck[178]/c178_pf - 1))
 let step_lsb_ff = 1e3*d[0]
-let ukit = v(ukit)
-let u_ff = ukit[0]
-let off_share_pct = 100*(c_vc178 - c_vc511 + 333*u_ff*1e-3)/c_vc178
-let vr = v(vr0)
-let rtc = v(rtc)
-let r0_kohm = vr[length(vr)-1]/40e-6*1e-3
-let r0_27_kohm = r0_kohm/rtc[0]
+let off_share_pct = 100*(c178_pf - cfull_pf + 333*u_ff*1e-3)/c178_pf
+let r0_27_kohm = r0_kohm/rtc0
 let f_code0_mhz = 2/(r0_27_kohm*1e3*c0_pf*1e-12)*1e-6
 let f_full_mhz = 2/(r0_27_kohm*1e3*cfull_pf*1e-12)*1e-6
 let ctyp_pf = 2/(r0_27_kohm*1e3*32e6)*1e12
@@ -134,7 +171,17 @@ while j < 512
   end
   let j = j + 1
 end
-print c0_pf cfull_pf c178_pf step_max_pct step_min_pct step_lsb_ff off_share_pct u_ff sum_err_pct
+* the table, for scripts/c0step.tcl and the real-number model
+echo "# c0 table of sibtick_c0 with sibtick_rc (benches/c0.sp): code, C in fF" > c0_table.txt
+echo "# temp_c $&temp_c vdd_v $&vdd_v" >> c0_table.txt
+let j = 0
+while j < 512
+  let cf = 1e3*ck[j]
+  echo "$&j $&cf" >> c0_table.txt
+  let j = j + 1
+end
+echo "end" >> c0_table.txt
+print c0_pf cfull_pf c178_pf step_lsb_ff off_share_pct u_ff sum_err_pct
 print r0_kohm r0_27_kohm f_code0_mhz f_full_mhz code_32mhz
 .endc
 .end
