@@ -1,9 +1,13 @@
 * gen_temp: unit currents of sibtick_gen against temperature at every TC2 code, and R0(T), for the K-fit.
 * I_P and I_T are read as kdist reads them: 4 units (lvt 2/8) and a cascode (lvt 2/2 x4) at VCAS,
-* into a 0 V probe held at 0.3 V. R0 is a res_high_po of the front end's width
-* (1.41 um, ~11 kOhm) under 0.45 V. Writes gen_temp.txt (temp_c, tc2 code, i_p, i_t, r0) in the
-* run's folder; scripts/kfit.tcl reads it. C0 has no TC in the kit's model: the K-fit reads C0 apart.
+* into a 0 V probe held at 0.3 V. R0 is sibtick_rc's own (two res_high_po 1.41/23.1 in series:
+* four heads, whose TC is not the body's; a single 1.41/46.5, which this bench took first, has two,
+* and its TC was 0.11% off at 125 C), read as V(VR)/I_R with I_R = 40 uA. Writes gen_temp.txt
+* (temp_c, tc2 code, i_p, i_t, r0) in the run's folder; scripts/kfit.tcl reads it. C0(T) comes
+* from the c0 bench (its junction share has a TC; the kit's MIM has none).
 
+* The bias lines carry the core's estimated wire loads (spice/sibtick_wires.spice).
+.include ../spice/sibtick_wires.spice
 .param code=0
 Vdd vdd 0 {vdd}
 Vb2 b2 0 {vdd*floor(code/4)}
@@ -13,6 +17,9 @@ Rb2 b2 tc2_2 1k
 Rb1 b1 tc2_1 1k
 Rb0 b0 tc2_0 1k
 xdut vdd 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
+cw_vbp vbp 0 {cw_vbp}
+cw_vbt vbt 0 {cw_vbt}
+cw_vcas vcas 0 {cw_vcas}
 
 * bench copies of 4 units each, built as sibtick_kdist builds its outputs
 xpu pu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=4
@@ -21,10 +28,11 @@ vip po 0 0.3
 xtu tu vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=4
 xtc tu vcas to vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=4
 vit to 0 0.3
-* R0 as the front end draws it (1.41 um wide, ~11 kOhm)
-xr0 r0p 0 0 sky130_fd_pr__res_high_po W=1.41 L=46.5
-vr0 r0s 0 0.45
-vr0p r0s r0p 0
+* R0: sibtick_rc's, I_R = 40 uA into VR (steering static: PHI_CH low, PHI_CHB high)
+irr vdd vrr 40u
+xrr vdd 0 vrr nic nvc 0 0 vdd sibtick_rc
+rnic nic 0 1meg
+rnvc nvc 0 1meg
 
 .control
 set wr_singlescale
@@ -40,7 +48,7 @@ while c < 8
   let it_ua = i(vit)*1e6
   let i_p = i(vip)
   let i_t = i(vit)
-  let r0 = 0.45/i(vr0p)
+  let r0 = v(vrr)/40e-6
   if c = 0
     unset appendwrite
   else

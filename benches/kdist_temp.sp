@@ -1,8 +1,11 @@
 * kdist_temp: I_R(T), I_C(T) and I_C/I_R(T) of sibtick_kdist fed by sibtick_gen, typical TC codes
-* (TC1 = 15, TC2 = 4, from scripts/kfit.tcl). I_R drives R0 (res_high_po 1.41/46.5, ~11 kOhm, as in
-* sibtick_rc); I_C goes into 0.3 V (mid-range of V_C); IB_INT and IB_V2I into NMOS diodes 4/4.
-* drift_pct: max |f(T)/f(27) - 1| of f ~ (I_C/I_R)/R0, -40..125 C (C0 flat: the kit's MIM has no TC).
+* (TC1 = 15, TC2 = 4, from scripts/kfit.tcl). I_R drives R0 of sibtick_rc (two res_high_po 1.41/23.1,
+* ~11 kOhm); I_C goes into 0.3 V (mid-range of V_C); IB_INT and IB_V2I into NMOS diodes 4/4.
+* drift_pct: max |f(T)/f(27) - 1| of f ~ (I_C/I_R)/R0, -40..125 C (C0 flat: C0's junction TC enters
+* the K-fit from the c0 bench, and the drift row). f_m40, f_85, f_125: f(T)/f(27) at -40, 85, 125 C.
 
+* The bias lines carry the core's estimated wire loads (spice/sibtick_wires.spice).
+.include ../spice/sibtick_wires.spice
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
 Ren en_s en 1k
@@ -17,8 +20,13 @@ Rt11 vdd tc1_1 1k
 Rt10 vdd tc1_0 1k
 xgen vdd 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xdut vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
+cw_vbp vbp 0 {cw_vbp}
+cw_vbt vbt 0 {cw_vbt}
+cw_vcas vcas 0 {cw_vcas}
 vir ir vr 0
-xr0 vr 0 0 sky130_fd_pr__res_high_po W=1.41 L=46.5
+xrr vdd 0 vr nic nvc 0 0 vdd sibtick_rc
+rnic nic 0 1meg
+rnvc nvc 0 1meg
 vic ic 0 0.3
 xni ibi ibi 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xnv ibv ibv 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
@@ -39,6 +47,10 @@ let dev = abs(f/f_27 - 1)*100
 meas dc drift_pct max dev
 meas dc dev_m40_pct find dev at=-40
 meas dc dev_125_pct find dev at=125
+let fr = f/f_27
+meas dc f_m40 find fr at=-40
+meas dc f_85 find fr at=85
+meas dc f_125 find fr at=125
 meas dc vr_m40_v find v(vr) at=-40
 meas dc vr_27_v find v(vr) at=27
 meas dc vr_125_v find v(vr) at=125
