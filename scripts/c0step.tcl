@@ -70,7 +70,8 @@ proc c0step::steps {cs} {
     for {set k 0} {$k < [llength $cs] - 1} {incr k} {
         set a [lindex $cs $k]
         set b [lindex $cs [expr {$k + 1}]]
-        lappend st [expr {($b - $a) / $a * 100.0}]
+        # double(): a C written without a decimal point (6669) is an integer to expr
+        lappend st [expr {double($b - $a) / $a * 100.0}]
     }
     return $st
 }

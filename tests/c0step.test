@@ -63,6 +63,17 @@ test falling-step {a falling step is the least, with its sign (a non-monotonic a
     list [expr {[dict get $d step_least_pct] < -1.8}] [dict get $d step_least_code]
 } -result {1 400}
 
+test integer-values {C values without a decimal point (ngspice writes 6669 for 6669.00) are steps too} -body {
+    # every C rounded to an integer: the 0.15% steps stay 6-13 units, the 0.25% one 10-21
+    set out {}
+    foreach line [split [string trimright [slurp [file join $cases step025_at_300.txt]] \n] \n] {
+        if {[regexp {^(\d+) (\S+)$} $line -> k c]} { set line "$k [expr {round($c)}]" }
+        lappend out $line
+    }
+    set d [run [write integers.txt [join $out \n]\n]]
+    list [dict get $d step_worst_code] [expr {[dict get $d step_least_pct] > 0.03}]
+} -result {300 1}
+
 # ---- broken tables must fail with a non-zero exit
 set good [slurp [file join $cases step025_at_300.txt]]
 
