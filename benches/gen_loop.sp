@@ -17,11 +17,11 @@ Ren vdd en 1k
 Rt22 vdd tc2_2 1k
 Rt21 0 tc2_1 1k
 Rt20 0 tc2_0 1k
-Rt14 0 tc1_4 1k
-Rt13 vdd tc1_3 1k
-Rt12 vdd tc1_2 1k
-Rt11 vdd tc1_1 1k
-Rt10 vdd tc1_0 1k
+Rt14 vdd tc1_4 1k
+Rt13 0 tc1_3 1k
+Rt12 0 tc1_2 1k
+Rt11 0 tc1_1 1k
+Rt10 0 tc1_0 1k
 xdut vdd 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xkd vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
 cw_vbp vbp 0 {cw_vbp}

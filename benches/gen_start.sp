@@ -1,5 +1,5 @@
 * gen_start: start-up of sibtick_gen from a 1 ms supply ramp (0 -> vdd), loaded by sibtick_kdist with
-* EN tied to the supply through 1 kOhm and TC codes through 1 kOhm (TC1 = 15, TC2 = 4).
+* EN tied to the supply through 1 kOhm and TC codes through 1 kOhm (TC1 = 16, TC2 = 4).
 * The branch currents are read as the kdist reads them: bench copies of 4 units (lvt 2/8) with a
 * cascode (lvt 2/2 x4) at VCAS into a 0 V probe at 0.3 V.
 * i_min_ua: the smaller of I_P and I_T 100 us after the ramp; idd_gen_ua: the generator's own supply
@@ -13,11 +13,11 @@ Ren vdd en 1k
 Rt22 vdd tc2_2 1k
 Rt21 0 tc2_1 1k
 Rt20 0 tc2_0 1k
-Rt14 0 tc1_4 1k
-Rt13 vdd tc1_3 1k
-Rt12 vdd tc1_2 1k
-Rt11 vdd tc1_1 1k
-Rt10 vdd tc1_0 1k
+Rt14 vdd tc1_4 1k
+Rt13 0 tc1_3 1k
+Rt12 0 tc1_2 1k
+Rt11 0 tc1_1 1k
+Rt10 0 tc1_0 1k
 xdut vddg 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xkd vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
 cw_vbp vbp 0 {cw_vbp}

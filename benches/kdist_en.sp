@@ -3,7 +3,7 @@
 * sibtick_rc, I_C into its steering, which sibtick_phase drives (CK64 from a 1 kOhm source with
 * 100 ps edges at 64 MHz, its first rising edge 80 ns after EN, as the ring's first edge comes
 * 45-134 ns after EN), C0 (sibtick_c0 at code 178) on VC, and the core's wire loads. IB_INT and
-* IB_V2I go into NMOS diodes 4/4. Typical TC codes (TC1 = 15, TC2 = 4).
+* IB_V2I go into NMOS diodes 4/4. Typical TC codes (TC1 = 16, TC2 = 4).
 * While EN is low the phase logic holds PHI_CH low and PHI_CHB high, so from EN's rise I_C finds
 * its dump path; with both low (the first cut) it charged IC to 0.97 V at ss_cold before the first
 * PHI_CHB edge (the design review, DR13).
@@ -30,11 +30,11 @@ Ren en_s en 1k
 Rt22 vdd tc2_2 1k
 Rt21 0 tc2_1 1k
 Rt20 0 tc2_0 1k
-Rt14 0 tc1_4 1k
-Rt13 vdd tc1_3 1k
-Rt12 vdd tc1_2 1k
-Rt11 vdd tc1_1 1k
-Rt10 vdd tc1_0 1k
+Rt14 vdd tc1_4 1k
+Rt13 0 tc1_3 1k
+Rt12 0 tc1_2 1k
+Rt11 0 tc1_1 1k
+Rt10 0 tc1_0 1k
 xgen vddk 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xdut vddk 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
 cw_vbp vbp 0 {cw_vbp}

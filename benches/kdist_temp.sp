@@ -1,5 +1,5 @@
 * kdist_temp: I_R(T), I_C(T) and I_C/I_R(T) of sibtick_kdist fed by sibtick_gen, typical TC codes
-* (TC1 = 15, TC2 = 4, from scripts/kfit.tcl). I_R drives R0 of sibtick_rc (two res_high_po 1.41/23.1,
+* (TC1 = 16, TC2 = 4, from scripts/kfit.tcl). I_R drives R0 of sibtick_rc (two res_high_po 1.41/23.1,
 * ~11 kOhm); I_C goes into 0.3 V (mid-range of V_C); IB_INT and IB_V2I into NMOS diodes 4/4.
 * drift_pct: max |f(T)/f(27) - 1| of f ~ (I_C/I_R)/R0, -40..125 C (C0 flat: C0's junction TC enters
 * the K-fit from the c0 bench, and the drift row). f_m40, f_85, f_125: f(T)/f(27) at -40, 85, 125 C.
@@ -9,15 +9,15 @@
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-* TC2 = 4 (100), TC1 = 15 (01111), logic levels through 1 kOhm
+* TC2 = 4 (100), TC1 = 16 (10000), logic levels through 1 kOhm
 Rt22 vdd tc2_2 1k
 Rt21 0 tc2_1 1k
 Rt20 0 tc2_0 1k
-Rt14 0 tc1_4 1k
-Rt13 vdd tc1_3 1k
-Rt12 vdd tc1_2 1k
-Rt11 vdd tc1_1 1k
-Rt10 vdd tc1_0 1k
+Rt14 vdd tc1_4 1k
+Rt13 0 tc1_3 1k
+Rt12 0 tc1_2 1k
+Rt11 0 tc1_1 1k
+Rt10 0 tc1_0 1k
 xgen vdd 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xdut vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
 cw_vbp vbp 0 {cw_vbp}

@@ -72,15 +72,88 @@ test c0-table {a C0 table with a TC is used: with it the known answer, without i
     list [near [dict get $with frac_ptat_ir] 0.1 2e-4] [near [dict get $without frac_ptat_ir] 0.1 0.01]
 } -result {1 0}
 
-# ---- the generator runs (benches/gen_temp.sp at tt, ss_cold, ff_hot)
-test gen-runs {mirror counts and typical codes of the committed runs} -body {
-    set d [run tt=[file join $cases gen_temp_tt.txt] ss_cold=[file join $cases gen_temp_ss_cold.txt] \
-               ff_hot=[file join $cases gen_temp_ff_hot.txt]]
+test c0-per-corner {each corner is evaluated with its own C0 table} -body {
+    set g [file join $cases synthetic_c0.txt]
+    set c [file join $cases synthetic_c0_table.txt]
+    # b with the C0 table the synthetic run was made for: only the mirrors' rounding (0.04%); b with
+    # C0 flat: the table's TC1 of 2e-4/K shows (1.9%)
+    set own [run -c0 a=$c -c0 b=$c a=$g b=$g]
+    set flat [run -c0 a=$c a=$g b=$g]
+    list [expr {[dict get $own b_drift_typ_codes_pct] < 0.1}] \
+         [expr {[dict get $flat b_drift_typ_codes_pct] > 1.0}] \
+         [near [dict get $flat frac_ptat_ir] 0.1 2e-4]
+} -result {1 1 1}
+
+test c0-per-corner-order {the order of the -c0 options and of the runs does not matter} -body {
+    set g [file join $cases synthetic_c0.txt]
+    set c [file join $cases synthetic_c0_table.txt]
+    set x [run -c0 b=$c -c0 a=$c a=$g b=$g]
+    set y [run -c0 a=$c -c0 b=$c a=$g b=$g]
+    expr {$x eq $y}
+} -result 1
+
+test c0-common-and-own {a corner's own table wins over the common one, which serves the rest} -body {
+    set g [file join $cases synthetic_c0.txt]
+    set c [file join $cases synthetic_c0_table.txt]
+    set flatp [write c0flat.txt "temp_c c0\n-40 5.7e-12\n27 5.7e-12\n125 5.7e-12\n"]
+    set d [run -c0 $flatp -c0 a=$c a=$g b=$g]
+    list [near [dict get $d frac_ptat_ir] 0.1 2e-4] [expr {[dict get $d b_drift_typ_codes_pct] > 1.0}]
+} -result {1 1}
+
+test c0-unknown-label {a C0 table for a corner that has no run fails} -body {
+    lindex [run_status -c0 x=[file join $cases synthetic_c0_table.txt] a=[file join $cases synthetic_c0.txt]] 0
+} -result 1
+
+test c0-twice {two C0 tables for one corner fail} -body {
+    set c [file join $cases synthetic_c0_table.txt]
+    lindex [run_status -c0 a=$c -c0 a=$c a=[file join $cases synthetic_c0.txt]] 0
+} -result 1
+
+# ---- the generator runs (benches/gen_temp.sp at tt, ss_cold, ff_hot, with sibtick_rc's R0), with
+# C0(T) of the c0 bench at each corner's 32 MHz code and k = C_IC/C0 (the design notes: K-fit)
+proc fit_runs {} {
+    set c $::cases
+    run -c0 tt=[file join $c c0_temp_tt.txt] -c0 ss_cold=[file join $c c0_temp_ss_cold.txt] \
+        -c0 ff_hot=[file join $c c0_temp_ff_hot.txt] -kappa tt=0.023 -kappa ss_cold=0.029 -kappa ff_hot=0.019 \
+        tt=[file join $c gen_temp_tt.txt] ss_cold=[file join $c gen_temp_ss_cold.txt] \
+        ff_hot=[file join $c gen_temp_ff_hot.txt]
+}
+test gen-runs {mirror counts and typical codes of the committed runs; drift, I_C/I_R and the TC1 trim of the plan} -body {
+    set d [fit_runs]
     list [dict get $d n_rp] [dict get $d n_rc] [dict get $d n_cp] [dict get $d n_cc] \
          [dict get $d tc1_code] [dict get $d tc2_code] [expr {[dict get $d drift_pct] < 0.1}] \
          [near [dict get $d ratio_27] 1.0 0.001] [expr {[dict get $d tc1_step_ppm_k] <= 12.0}] \
          [expr {[dict get $d tc1_range_lo_ppm_k] <= -150 && [dict get $d tc1_range_hi_ppm_k] >= 150}]
-} -result {6 64 9.75 58.25 15 4 1 1 1 1}
+} -result {6 64 9.5 58.375 16 4 1 1 1 1}
+
+test gen-runs-c0-moves-fit {C0's junction TC and the IC term move the fit: without them the TC1 code differs} -body {
+    set c $::cases
+    set flat [run tt=[file join $c gen_temp_tt.txt] ss_cold=[file join $c gen_temp_ss_cold.txt] \
+                  ff_hot=[file join $c gen_temp_ff_hot.txt]]
+    set d [fit_runs]
+    list [expr {[dict get $flat frac_ptat_ic] != [dict get $d frac_ptat_ic]}] \
+         [expr {[dict get $d ss_cold_drift_typ_codes_pct] > 0 && [dict get $d ff_hot_drift_typ_codes_pct] > 0}]
+} -result {1 1}
+
+test kappa-zero {-kappa 0 is the fit without the term} -body {
+    set k [file join $::cases synthetic_known.txt]
+    set a [run -kappa 0 syn=$k]
+    set b [run syn=$k]
+    expr {[dict get $a frac_ptat_ic] == [dict get $b frac_ptat_ic] && [dict get $a drift_pct] == [dict get $b drift_pct]}
+} -result 1
+
+test kappa-known {with k the fit tracks (u + k)/(1 + k): the TC part b - a shrinks by 1/(1 + k)} -body {
+    set d [run -kappa 0.1 syn=[file join $::cases synthetic_known.txt]]
+    list [near [dict get $d frac_ptat_ir] 0.1 2e-4] \
+         [near [expr {[dict get $d frac_ptat_ic] - [dict get $d frac_ptat_ir]}] [expr {0.1/1.1}] 5e-4] \
+         [expr {[dict get $d drift_fit_pct] < 0.05}]
+} -result {1 1 1}
+
+test kappa-bad {a k outside 0..0.5, or for a corner with no run, fails} -body {
+    set k [file join $::cases synthetic_known.txt]
+    list [lindex [run_status -kappa 2 syn=$k] 0] [lindex [run_status -kappa x=0.1 syn=$k] 0] \
+         [lindex [run_status -kappa abc syn=$k] 0]
+} -result {1 1 1}
 
 # ---- the worst picks, unequal extremes in both orders
 test drift-worst-cold {drift takes the larger end: cold end larger} -body {

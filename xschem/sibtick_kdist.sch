@@ -22,8 +22,8 @@ C {devices/opin.sym} -600 -80 0 0 {name=p14 lab=IB_INT}
 C {devices/opin.sym} -600 -40 0 0 {name=p15 lab=IB_V2I}
 T {A unit is a copy of the sibtick_gen unit: lvt PMOS 2/8 at VBP (I_P/4 ~0.56 uA) or VBT (I_T/4), then an lvt cascode 2/2 a unit at VCAS, as in the generator.} -400 -675 0 0 0.25 0.25 {}
 T {EN steers each cascode drain between its output and VSS: the units never leave saturation, so EN moves no gate charge on VBP, VBT (settles in ns, costs} -400 -660 0 0 0.25 0.25 {}
-T {the outputs current in standby; switching the units off instead kicked VBP by 36 mV and took microseconds). Counts from scripts/kfit.tcl (tt gen_temp run):} -400 -645 0 0 0.25 0.25 {}
-T {I_R = 6 I_P/4 + 64 I_T/4 ~40 uA;  I_C = 9.75 I_P/4 + 58.25 I_T/4 + TC1 trim (code 15 typical) ~40 uA;  I_C/I_R = 1.000 at 27 C tt.} -400 -630 0 0 0.25 0.25 {}
+T {the outputs current in standby; switching the units off instead kicked VBP by 36 mV and took microseconds). Counts from scripts/kfit.tcl (gen_temp runs with sibtick_rc's R0, C0(T) at each corner's code, the IC term):} -400 -645 0 0 0.25 0.25 {}
+T {I_R = 6 I_P/4 + 64 I_T/4 ~40 uA;  I_C = 9.5 I_P/4 + 58.375 I_T/4 + TC1 trim (code 16 typical, TC2 4) ~40 uA;  I_C/I_R = 1.000 at 27 C tt.} -400 -630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -520 0 0 {name=MI1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -216,40 +216,72 @@ C {devices/lab_pin.sym} 140 -80 0 1 {name=l85 lab=ch}
 C {devices/lab_pin.sym} 100 -50 0 0 {name=l86 lab=VBP}
 C {devices/lab_pin.sym} 140 -20 0 1 {name=l87 lab=c1}
 C {devices/lab_pin.sym} 140 -50 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -50 0 0 {name=MCQ1 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -50 0 0 {name=MCE1 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 400 -80 0 1 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 360 -50 0 0 {name=l90 lab=VBP}
-C {devices/lab_pin.sym} 400 -20 0 1 {name=l91 lab=cq1}
+C {devices/lab_pin.sym} 360 -50 0 0 {name=l90 lab=VBT}
+C {devices/lab_pin.sym} 400 -20 0 1 {name=l91 lab=ce1}
 C {devices/lab_pin.sym} 400 -50 0 1 {name=l92 lab=VDD}
-T {MCQ1-4: 1/4 PTAT unit} 340 -5 0 0 0.18 0.18 {}
-T {(four units in series)} 340 9 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -50 0 0 {name=MCQ2 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {MCE1-8: 1/8 CTAT unit} 340 -5 0 0 0.18 0.18 {}
+T {(eight units in series)} 340 9 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -50 0 0 {name=MCE2 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 -80 0 1 {name=l93 lab=cq1}
-C {devices/lab_pin.sym} 620 -50 0 0 {name=l94 lab=VBP}
-C {devices/lab_pin.sym} 660 -20 0 1 {name=l95 lab=cq2}
+C {devices/lab_pin.sym} 660 -80 0 1 {name=l93 lab=ce1}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l94 lab=VBT}
+C {devices/lab_pin.sym} 660 -20 0 1 {name=l95 lab=ce2}
 C {devices/lab_pin.sym} 660 -50 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -50 0 0 {name=MCQ3 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -50 0 0 {name=MCE3 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -80 0 1 {name=l97 lab=cq2}
-C {devices/lab_pin.sym} 880 -50 0 0 {name=l98 lab=VBP}
-C {devices/lab_pin.sym} 920 -20 0 1 {name=l99 lab=cq3}
+C {devices/lab_pin.sym} 920 -80 0 1 {name=l97 lab=ce2}
+C {devices/lab_pin.sym} 880 -50 0 0 {name=l98 lab=VBT}
+C {devices/lab_pin.sym} 920 -20 0 1 {name=l99 lab=ce3}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -50 0 0 {name=MCQ4 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -50 0 0 {name=MCE4 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1180 -80 0 1 {name=l101 lab=cq3}
-C {devices/lab_pin.sym} 1140 -50 0 0 {name=l102 lab=VBP}
-C {devices/lab_pin.sym} 1180 -20 0 1 {name=l103 lab=c1}
+C {devices/lab_pin.sym} 1180 -80 0 1 {name=l101 lab=ce3}
+C {devices/lab_pin.sym} 1140 -50 0 0 {name=l102 lab=VBT}
+C {devices/lab_pin.sym} 1180 -20 0 1 {name=l103 lab=ce4}
 C {devices/lab_pin.sym} 1180 -50 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -50 0 0 {name=MCE5 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1440 -80 0 1 {name=l900 lab=ce4}
+C {devices/lab_pin.sym} 1400 -50 0 0 {name=l901 lab=VBT}
+C {devices/lab_pin.sym} 1440 -20 0 1 {name=l902 lab=ce5}
+C {devices/lab_pin.sym} 1440 -50 0 1 {name=l903 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -50 0 0 {name=MCE6 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -80 0 1 {name=l904 lab=ce5}
+C {devices/lab_pin.sym} 1660 -50 0 0 {name=l905 lab=VBT}
+C {devices/lab_pin.sym} 1700 -20 0 1 {name=l906 lab=ce6}
+C {devices/lab_pin.sym} 1700 -50 0 1 {name=l907 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -50 0 0 {name=MCE7 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1960 -80 0 1 {name=l908 lab=ce6}
+C {devices/lab_pin.sym} 1920 -50 0 0 {name=l909 lab=VBT}
+C {devices/lab_pin.sym} 1960 -20 0 1 {name=l910 lab=ce7}
+C {devices/lab_pin.sym} 1960 -50 0 1 {name=l911 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -50 0 0 {name=MCE8 W=2 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -80 0 1 {name=l912 lab=ce7}
+C {devices/lab_pin.sym} 2180 -50 0 0 {name=l913 lab=VBT}
+C {devices/lab_pin.sym} 2220 -20 0 1 {name=l914 lab=c1}
+C {devices/lab_pin.sym} 2220 -50 0 1 {name=l915 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 100 0 0 {name=MCC W=2 L=8 nf=1 mult=58 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,7 +325,7 @@ C {devices/lab_pin.sym} 660 70 0 1 {name=l121 lab=ct3}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l122 lab=VBT}
 C {devices/lab_pin.sym} 660 130 0 1 {name=l123 lab=c1}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l124 lab=VDD}
-T {TC1 trim: PTAT bits of 1, 2, 4, 8, 16 x lvt 0.65/20 (0.137 unit, 10.2 ppm/K a step, +-158 ppm/K), into I_C when TC1[i] is high} -400 200 0 0 0.25 0.25 {}
+T {TC1 trim: PTAT bits of 1, 2, 4, 8, 16 x lvt 0.65/20 (0.137 unit, 10.5 ppm/K a step, -173/+152 ppm/K from code 16), into I_C when TC1[i] is high} -400 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 250 0 0 {name=MTR0 W=0.65 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
