@@ -61,10 +61,14 @@ their proof of lock. "Open" rows stand in `signoff/pending` with their reasons.
 | logic_bench, logic_reset, flow_* | SAR logic, its benches and flow | 0 failures, slack >= 0 | - | - | - | open: SAR not built |
 
 Figures in brackets are printed by the rows' benches at corners the row does not judge. The
-project's own rows (bias, C0, front end, phase logic: 22 rows, all met in the same run) include:
+project's own rows (bias, C0, front end, phase logic: 22 rows, all met in the same run) included:
 C0 step at most 0.197% at tt (row 0.2%), C0 monotonic at every corner, charge window -34 / -35 /
 -45 ps (row +-50 ps), plate memory after a bit cleared at high V_C 0.67 / 0.40 / 21 ppm (row
-100 ppm), I_C/I_R drift of the bias alone 0.08 / 0.12 / 0.10% (row 0.25%). The design notes
+100 ppm), I_C/I_R drift of the bias alone 0.08 / 0.12 / 0.10% (row 0.25%). After the review of
+the first cut (block runs of 2026-12-22, schematic, with the core's wire loads in every bench): the
+charge window +20.0 / +10.9 / +1.6 ps with the second-cut front end, the C0 step now judged at every
+corner 0.196 / 0.217 / 0.177% (open at ss_cold) and under mismatch 0.199% at most (20 samples at
+tt), plate memory 1.2 / 0.9 / 20 ppm, the refitted bias 0.07 / 0.12 / 0.12%. The design notes
 give every figure with its bench; the datasheet (doc/) the user's view and its curves.
 
 ## Sign-off

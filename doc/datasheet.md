@@ -23,7 +23,7 @@ by two.
 | VDD, VSS | supply | 1.62-1.98 V |
 | EN | in | high: the loop runs; low: the analog path is held and the phase logic reset (CLK_OUT low). The bias generator runs from supply-up |
 | CODE[8:0] | in | C0 trim: C = C(0) + code x LSB; taken in at the next discharge phase. Typical corner: 32 MHz near code 177 |
-| TC1[4:0] | in | first-order TC trim of I_C/I_R, 10.2 ppm/K a step, typical optimum 15 |
+| TC1[4:0] | in | first-order TC trim of I_C/I_R, 10.5 ppm/K a step, typical optimum 16 (the whole-loop figures below were taken at 15, before the refit) |
 | TC2[2:0] | in | second-order TC trim (R_BC), 1/4-unit steps, typical optimum 4 |
 | CLK_OUT | out | 32 MHz, 50% duty (divide-by-two) |
 
@@ -40,7 +40,8 @@ VDD 1.62 to 1.98 V, -40 to 125 C. Corners simulated: tt (1.8 V, 27 C), ss_cold (
 | Output frequency, code 0 | -40 / 125 C | - | 34.09 / 33.98 | 56.79 / 56.72 | MHz |
 | Output frequency, code 511 | -40 / 125 C | - | 16.14 / 16.18 | 29.66 / 29.88 | MHz |
 | Code for 32 MHz (from C0's law) | 27 C | 177 | 19 | 415 | - |
-| C0 step, largest | all 511 steps | 0.197 | 0.218 | 0.177 | % |
+| C0 step, largest | all 511 steps (c0 bench with the core's VC wire) | 0.196 | 0.217 | 0.177 | % |
+| C0 step under mismatch, largest | all 511 steps, 20 samples, tt | 0.199 | - | - | % |
 | Frequency drift | -40 to 125 C, at the 32 MHz code, TC codes 15 / 4 | 0.069 | 0.207 | 0.394 | % |
 | Supply sensitivity | 1.62 and 1.98 V against 1.80 V, 27 C | 0.043 | 0.078 | 0.011 | % |
 | Settling | EN to within 0.2% of final | 0.69 | 0.92 | 0.59 | us |

@@ -90,8 +90,10 @@ Drift at each temperature (MHz, -40 / 0 / 27 / 85 / 125 C): tt 31.982 / 31.995 /
 32.655 / 32.754. The trimmed code comes from C0's law with one constant (kc0 = 507, from the c0
 bench at tt), so a trimmed corner lands within 2.3% of 32 MHz, not on it; the drift is taken
 against its own 27 C value. The fast corner's rise above 85 C (+0.3% from 85 to 125 C) is the
-largest term; C0's off-state junction share with its own TC is not in the K-fit yet (pending
-item kfit_c0_tc).
+largest term: its causes and the refit are in the bias section (the review's DR15); a whole-loop
+check with the refit read +0.275% there. These figures are the first cut's: the second-cut front
+end, the refitted kdist and the new typical TC1 code (16; the whole-loop decks still set 15) have
+not been through the drift, supply and step decks.
 
 ### Loop gain per corner and code (from block runs)
 
@@ -162,32 +164,50 @@ code 4. The OTA loads run at the units' current density, so VBP and VBT sit wher
 them and the OTAs have no systematic offset. VCAS: lvt diode 0.6/20 fed by I_T/4.
 
 **sibtick_kdist.** Outputs built from the generator's unit, cascoded (lvt 2/2 a unit):
-I_R = 6 I_P/4 + 64 I_T/4 (40.0 uA), I_C = 9.75 I_P/4 + 58.25 I_T/4 + TC1 trim (40.0 uA at code 15;
-the fractions are stacks of 2 and 4 units), IB_INT = 4 I_P/4 (2.25 uA), IB_V2I = 4 I_T/4 (2.29 uA).
+I_R = 6 I_P/4 + 64 I_T/4 (40.0 uA), I_C = 9.5 I_P/4 + 58.375 I_T/4 + TC1 trim (40.0 uA at code 16,
+the refit of the review's DR15 below; the fractions are stacks of 2, 4 and 8 units: MCH1-2 1/2
+PTAT, MCT1-4 1/4 CTAT, MCE1-8 1/8 CTAT; the first cut had 9.75 and 58.25 at code 15), IB_INT = 4
+I_P/4 (2.25 uA), IB_V2I = 4 I_T/4 (2.29 uA). Typical codes TC1 16, TC2 4.
 TC1 trim: 5 PTAT bits of 1, 2, 4, 8, 16 x lvt 0.65/20 (0.137 unit each), switched into I_C by
 standard-Vt PMOS. EN steers each cascode drain between its output (NMOS switch, or a transmission
 gate for the IB outputs, which sit at 0.4-1.2 V) and VSS.
 
 Transistor count: sibtick_gen 41 MOS instances (61 devices with multiplicity), 6 PNP, 41
-res_high_po, 2 MIM; sibtick_kdist 54 MOS instances (373 devices with multiplicity).
+res_high_po, 2 MIM; sibtick_kdist 58 MOS instances (377 devices with multiplicity).
+
+**Frozen.** With the refit below, sibtick_kdist's schematic is final for layout: unit counts
+6 / 64 / 9.5 / 58.375, 70 cascodes a 40 uA output, TC1 trim 0.137 unit a bit.
 
 ### Figures
 
+Runs of 2026-12-22 (schematic), with the refitted kdist at TC1 16, TC2 4 and the core's wire loads
+on VBP, VBT and VCAS (the first cut's figures, at TC1 15, in the CI run of the same day; where a
+figure moved it is given):
+
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gen_loop | pm_ptat_deg | 87.2 | 87.3 | 87.2 |
-| gen_loop | pm_ctat_deg | 78.1 | 71.1 | 83.7 |
-| gen_loop | ugf_ptat_khz / ugf_ctat_khz | 59 / 400 | 58 / 659 | 60 / 183 |
+| gen_loop | pm_ptat_deg | 87.0 | 87.0 | 86.9 |
+| gen_loop | pm_ctat_deg | 79.2 | 72.6 | 84.5 |
+| gen_loop | ugf_ptat_khz / ugf_ctat_khz | 62 / 385 | 61 / 632 | 64 / 175 |
 | gen_loop | err_ptat_mv / err_ctat_mv | 0.027 / 0.086 | 0.033 / 0.064 | 0.045 / 0.141 |
 | gen_start | i_min_ua (I_P, I_T 100 us after a 1 ms ramp) | 2.26 | 1.61 | 1.85 |
 | gen_start | idd_gen_ua (generator, started) | 9.62 | 8.25 | 11.39 |
-| kdist_temp | ir_27_ua / ic_27_ua | 40.02 / 39.98 | 35.78 / 35.69 | 46.09 / 46.11 |
-| kdist_temp | ratio_27 (I_C/I_R, typical codes) | 0.9989 | 0.9974 | 1.0003 |
-| kdist_temp | drift_pct ((I_C/I_R)/R0, -40..125 C, C0 flat) | 0.082 | 0.123 | 0.100 |
-| kdist_temp | vr_m40_v / vr_27_v / vr_125_v | 0.497 / 0.440 / 0.349 | 0.502 / 0.444 / 0.353 | 0.492 / 0.435 / 0.345 |
-| kdist_en | settle_ns (I_C/I_R to 0.05% after EN) | 8.9 | 8.8 | 8.8 |
-| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.2 / 94.2 | 94.3 / 94.3 | 87.6 / 87.6 |
-| kdist_rout | rout_ir_mohm / rout_ic_mohm (0..0.6 V) | 134 / 137 | 82 / 88 | 75 / 72 |
+| kdist_temp | ir_27_ua / ic_27_ua | 40.02 / 39.99 | 35.78 / 35.69 | 46.09 / 46.12 |
+| kdist_temp | ratio_27 (I_C/I_R, typical codes; row at tt 0.998..1.002) | 0.9991 (first cut 0.9989) | 0.9975 | 1.0007 |
+| kdist_temp | drift_pct ((I_C/I_R)/R0, -40..125 C, C0 flat) | 0.074 (0.082) | 0.117 (0.123) | 0.119 (0.100) |
+| kdist_temp | f_m40 / f_85 / f_125 (f(T)/f(27)) | 0.99981 / 0.99926 / 1.0004 | 1.0001 / 0.99885 / 0.99957 | 0.99946 / 0.99969 / 1.0012 |
+| kdist_temp | vr_m40_v / vr_27_v / vr_125_v | 0.507 / 0.448 / 0.355 | 0.512 / 0.452 / 0.359 | 0.502 / 0.444 / 0.352 |
+| kdist_en | settle_ns (frame-averaged I_C/I_R to 0.05% after EN, the front end behind it) | 34.2 | 36.0 | 36.0 |
+| kdist_en | ic_max_en_v / ic_max_v (IC from EN to the first CK64 edge / to 3 us) | 0.494 / 0.525 | 0.555 / 0.609 | 0.415 / 0.524 |
+| kdist_en | dvbp_mv / dvbt_mv (largest excursion after EN) | 0.012 / 0.013 | 0.007 / 0.015 | 0.024 / 0.014 |
+| kdist_en | idd_standby_ua / idd_on_ua (gen + kdist) | 94.2 / 93.6 | 94.3 / 93.8 | 87.6 / 87.1 |
+| kdist_rout | rout_ir_mohm / rout_ic_mohm (0..0.6 V) | 134 / 137 | 82 / 88 | 75 / 71 |
+| kdist_rout | cout_ic_ff at 0.45 V / 0.6 V (I_C output's capacitance) | 93.9 / 96.7 | 100.2 / 117.3 | 87.7 / 89.3 |
+
+kdist_temp and gen_temp now take R0 from sibtick_rc (two 1.41/23.1 segments), not one 1.41/46.5:
+the first cut's R0 had two heads where the cell has four, and its TC was 0.11% off at 125 C. The
+first cut's kdist_en held IC at 0.3 V (8.9 / 8.8 / 8.8 ns); it now runs the real front end behind
+IC (the review's DR13: failure 18 of the front end).
 
 Mismatch, kdist_temp at tt, 10 samples: drift_pct 0.065..0.137% (TC codes fixed), ratio_27 sigma
 0.27%, I_R sigma 0.35 uA. Supply, kdist_temp at tt: ratio_27 0.99889 at 1.62 V and at 1.98 V.
@@ -210,31 +230,94 @@ printed.
 
 ### K-fit (scripts/kfit.tcl)
 
-Run: `tclsh scripts/kfit.tcl tt=tests/cases/kfit/gen_temp_tt.txt ss_cold=tests/cases/kfit/gen_temp_ss_cold.txt ff_hot=tests/cases/kfit/gen_temp_ff_hot.txt`,
-on the gen_temp runs at tt, ss_cold and ff_hot (the tables in tests/cases/kfit/). C0 flat: the
-front end's C0(T) table was not there yet, so C0's off-state junction share is not in the fit.
+Run (2026-12-22):
 
-| output | value |
-|---|---|
-| PTAT share of I_R, of I_C at 27 C (a, b) | 0.0871, 0.1697 |
-| K_RP, K_RC, K_CP, K_CC (in I_P, I_T) | 1.543, 15.949, 3.007, 14.505 |
-| units: N_RP, N_RC, N_CP, N_CC | 6, 64, 9.75, 58.25 |
-| typical TC1 code, TC2 code | 15, 4 |
-| drift of the exact fit / of the realised mirrors (model) | 0.083% / 0.068% |
-| I_C/I_R at 27 C (model) | 0.9996 |
-| TC1 step, range from the typical code | 10.2 ppm/K, -158 / +158 ppm/K |
-| ss_cold, ff_hot best codes with these mirrors | (15, 3), (14, 0) |
-| drift at the typical codes: ss_cold, ff_hot (model) | 0.079%, 0.066% |
+    tclsh scripts/kfit.tcl -c0 tt=tests/cases/kfit/c0_temp_tt.txt \
+      -c0 ss_cold=tests/cases/kfit/c0_temp_ss_cold.txt -c0 ff_hot=tests/cases/kfit/c0_temp_ff_hot.txt \
+      -kappa tt=0.023 -kappa ss_cold=0.029 -kappa ff_hot=0.019 \
+      tt=tests/cases/kfit/gen_temp_tt.txt ss_cold=tests/cases/kfit/gen_temp_ss_cold.txt \
+      ff_hot=tests/cases/kfit/gen_temp_ff_hot.txt
 
-The transistor bench (kdist_temp) gives 0.082% at tt, against the model's 0.068%: the stacks and
-the trim device are not exact fractions of a unit.
+Inputs: the gen_temp runs at tt, ss_cold and ff_hot, now with sibtick_rc's own R0; C0(T) of the c0
+bench at each corner's 32 MHz code (177, 19, 415: the drift deck's codes), each corner with its
+own; k = C_IC/C0, the window term that follows I_C/I_R (front end, rc figures): C_IC from
+rc_window's slope times I_C (125 / 138 / 118 fF, less 1.6% for kdist_out), over C0 at the code.
+The fit tracks (u + k)/(1 + k), u = R0 C0 normalised at 27 C, and judges every drift with
+f ~ r (1 + k (r - 1))/u; the fixed PTAT part is set once so that the typical TC1 code sits at the
+middle of the trim (at the design TC2 code), the CTAT part in eighth units.
+
+| output | refit | first cut (C0 flat, one-segment R0, no k) |
+|---|---|---|
+| PTAT share of I_R, of I_C at 27 C (a, b) | 0.0897, 0.1708 | 0.0871, 0.1697 |
+| K_RP, K_RC, K_CP, K_CC (in I_P, I_T) | 1.589, 15.903, 3.027, 14.486 | 1.543, 15.949, 3.007, 14.505 |
+| units: N_RP, N_RC, N_CP, N_CC | 6, 64, 9.5, 58.375 | 6, 64, 9.75, 58.25 |
+| typical TC1 code, TC2 code | 16, 4 | 15, 4 |
+| drift of the exact fit / of the realised mirrors (model) | 0.085% / 0.065% | 0.083% / 0.068% |
+| f(T)/f(27) - 1 at -40 / 85 / 125 C, tt (model) | -0.010 / -0.064 / +0.046% | |
+| I_C/I_R at 27 C (model) | 0.9998 | 0.9996 |
+| TC1 step, range from the typical code | 10.5 ppm/K, -173 / +152 ppm/K | 10.2 ppm/K, -158 / +158 ppm/K |
+| ss_cold, ff_hot best codes with these mirrors | (17, 4), (15, 4) | (15, 3), (14, 0) |
+| drift at the typical codes: ss_cold, ff_hot (model) | 0.136%, 0.148% | 0.079%, 0.066% |
+| f(T)/f(27) - 1 at -40 / 85 / 125 C: ss_cold; ff_hot (model) | +0.069 / -0.131 / -0.067%; -0.074 / -0.007 / +0.148% | |
+
+The corners' drifts grow because C0's TC now differs by corner (code 19 at ss_cold has the most
+off units, +0.26% from 27 to 125 C; code 415 at ff_hot the fewest, +0.03%), which one pair of
+typical codes cannot follow. Without C0(T) and k, the same generator runs give TC1 14, TC2 2 and
+a range of -149 ppm/K below the typical code (the first cut's mirrors): the refit moved the fixed
+PTAT part by 1/4 unit and the CTAT part by 1/8. The transistor bench (kdist_temp, C0 flat) gives
+0.074% at tt (0.082% in the first cut), ratio_27 0.9991.
 
 **TC2 trim.** R_BC = 32 + (7 - code)/4 units: a step of 1/4 unit (0.76% of I_T), range 5.0% of
-I_T. The corners' optimal PTAT share of I_R spans a = 0.0858..0.0882, which needs an I_T range of
-3.0%; the trim covers it with 1.7x, since C0's junction share (its own TC) is not in the fit yet. With the kit's models the TC2 trim moves the drift by less than 0.01% over its range
-(TC2 of I_C/I_R changes by ~0.004 ppm/K^2 a code), so its typical optimum is flat: the script
-takes codes within 0.002 %-points of the least drift as equal and keeps the one nearest the middle;
-the corners' best TC2 codes (3 at ss_cold, 0 at ff_hot) move their drift by 0.02% or less.
+I_T. With C0's code-dependent TC in the fit the corners' optimal PTAT share of I_R spans
+a = 0.0862..0.0958 (ss_cold the highest, for its C0 at code 19), which needs an I_T range of 11.8%,
+2.4 times what the trim gives (the first cut's fit, C0 flat, needed 3.0%). The trim is a per-part
+knob (a two-point TC trim is later work); the drift row is judged at the typical codes, where the
+model gives 0.065 / 0.136 / 0.148% and the specification 0.8%. The generator's TC2 segments of R_BC
+(sibtick_gen) would have to span about 12% of I_T for the trim to reach every corner's optimum: a
+change to sibtick_gen, which is not made here. The TC2 code moves the drift at tt by up to 0.04%
+now (0.060 to 0.097% over the eight codes at the best TC1), so the script's 0.002 %-point
+tolerance for "equal" TC2 codes still picks; the design code 4 was kept by centring the fixed PTAT
+part at it.
+
+### The fast corner's rise above 85 C (the design review, DR15)
+
+Case: in the drift deck (CI run of 2026-12-22, first cut) the fast corner at its 32 MHz code 415
+read 32.655 MHz at 85 C and 32.754 MHz at 125 C, +0.30%, while C0 grows with temperature (lowers
+f). Block runs at ff_hot, 85 against 125 C (2026-12-22, schematic; "scratch" marks a modified
+copy of a deck), each term as its share of the frequency change:
+
+| term | run | 85 C -> 125 C | share of f |
+|---|---|---|---|
+| bias, (I_C/I_R)/R0 with the fit's one-segment R0 | kdist_temp (first cut) | f/f27 0.99957 -> 1.00100 | +0.143% |
+| the same, K-fit model on gen_temp (tt / ss_cold / ff_hot) | kfit.tcl | | +0.11 / +0.10 / +0.12% |
+| R0 of the cell (two segments, four heads) against one 1.41/46.5 | scratch R(T) run, tt and ff_hot alike | ratio 0.99936 -> 0.99885 | +0.05% |
+| C0 at code 415 (the off units' junctions) | c0 at 85 and 125 C | 6371.19 -> 6372.43 fF | -0.02% |
+| V_C held to mid-INT after the charge (MDS's leakage) | scratch vchold (rc + c0, code 415) | -9 -> -45 ppm | -0.004% |
+| the rc's window at lock, I_C = I_R | scratch rcx (rc alone) | +19.5 -> +20.7 ps | +0.003% |
+| the window term at the loop's I_C/I_R (1.033 -> 1.062) | scratch rcx with I_C scaled, first cut / this cut | -0.6 -> +35.1 / +56.1 -> +89.1 ps | +0.07% |
+| integrator, lock-point offset at the end of INT, CK64 64 MHz | scratch int_xfer (64 MHz only) | -0.30 -> -0.08 mV | -0.055% |
+
+Leakage off VC through the 10 um discharge switch and off the floating plates (the first suspects)
+is not the cause: both lower the frequency, and both are small at 125 C (the c0 bench's C(415)
+and the vchold droop include them). The block terms add up to about +0.19%; they name three
+causes, all in the fit or beside it: the K-fit's own residual curvature at the hot end (present at
+every corner), its R0 (the bench's single segment had two heads fewer than the cell), and the
+window term through IC's capacitance that follows I_C/I_R (not in the fit). C0's junction TC,
+which the pending item kfit_c0_tc would have added at the typical code, is small at ff_hot's code
+415 (+0.03% over 27..125 C against +0.26% at ss_cold's code 19): fitted at the typical code it
+would have pushed ff_hot the wrong way, as the review said. Mend at the cause: the fit now takes the
+cell's R0 (gen_temp), each corner's C0(T) at its own code and the window term (k), and kdist is
+refitted (above).
+
+Whole-loop check (two runs, scratch copy of the loop deck at ff_hot, code 415, TC1 16, TC2 4, the
+second-cut front end and refitted kdist, `--at temp=85,125`): 32.671 MHz at 85 C, 32.761 MHz at
+125 C, +0.275% (lock proof met, verr 0.38 and 0.68 mV). The K-fit model predicts +0.155% for the
+bias at ff_hot (the fit's curvature there); the rest sits in the loop's lock point: V_C - V_R at
+the end of PHI_CH (mean of the last 1.5 us) -0.62 mV at 85 C and -0.83 mV at 125 C (+0.08% of f),
+and at the end of INT -0.25 and -0.56 mV, where int_xfer read -0.30 and -0.08 mV. The
+integrator's equilibrium in the loop moves the other way from its block bench at 125 C: the
+hot-ff offset of the review's DR19, left to that repair. The drift row (0.8%) is not at risk
+(first cut ff_hot 0.394%).
 
 ### Design failures met (cause, fix)
 
@@ -273,33 +356,63 @@ the corners' best TC2 codes (3 at ss_cold, 0 at ff_hot) move their drift by 0.02
    beats the sense leakage, at full supply it is far below the sense current, and it turns off
    once started.
 
+10. **K-fit realisation with C0(T) and the IC term.** The best TC2 code then wanders (it moves the
+    drift at tt by up to 0.04%), and the TC1 code with it: centring the fixed PTAT part on the TC1
+    code at the best TC2 code oscillated between (9.25, 58.5) and (9.5, 58.25) units; with quarter
+    units for the CTAT part I_C/I_R at 27 C came to 0.9983 (a quarter unit is 0.36% of I_C; the
+    row bias_ratio_typ: 0.998..1.002). Fix: centre once on the TC1 code at the design TC2 code;
+    the CTAT part in eighth units (a stack of 8, MCE1-8): 0.9998 in the model, 0.9991 on
+    transistors.
+
 ### Open items
 
 - Standby current with EN low is the full 94 uA at tt (steering keeps the bias lines still).
 - Mismatch: one 10-sample run (above). OTA_P offset is estimated at ~1.1 mV sigma (16/4 pair,
   2/16 loads), 2.6% of I_P; chopping is later work.
-- C0(T) from the front end's c0 bench is not in the fit; R0 is taken as one res_high_po 1.41/46.5.
+- The TC2 trim (sibtick_gen's R_BC segments, 5.0% of I_T) covers 0.42 of the corners' spread of the
+  optimal PTAT share once C0's code-dependent TC is in the fit (11.8% needed): a change to
+  sibtick_gen, not made here (signoff/pending: tc2_trim_range).
+- The fast corner's rise from 85 to 125 C: +0.155% from the bias in the fit (its curvature at
+  ff_hot) and +0.08% from the integrator's lock point in the loop (the review's DR19).
 - Generator 11.4 uA at ff_hot (budget 12 uA), 9.6 uA at tt.
 
 ## Front end: sibtick_rc, sibtick_c0, sibtick_phase
 
+The review of the first cut (the design review, DR12-DR14) is answered here: failures 16-19 (runs
+before and after, bench and corner), "C0's step at the slow corner" (DR14's analysis and three
+attempts), and the figures tables, all from runs of 2026-12-22 on the schematic (`signoff sim
+signoff/sibtick.toml BENCH --corner C`; "scratch" marks a modified copy of a deck or netlist, not
+kept).
+
 
 ### The blocks and their sizes
 
-**sibtick_rc** (12 MOS, 4 res_high_po, 1 MIM).
+**sibtick_rc** (21 MOS, 5 res_high_po, 1 MIM; the first cut had 12 MOS and 4 resistors).
 - R0: 2 x res_high_po 1.41/23.1 in series, 11.20 kOhm at 27 C (heads included). With I_R = 40 uA,
   V_R = 0.448 V. The value was chosen to centre the C0 bracket (below): 32 MHz at tt falls at code
   180. Two equal segments for a folded layout; w 1.41 keeps the TC-free heads near 4% of R0.
-- Steering: MCH (IC to VC, gate PHI_CH) and MDU (IC to the dump node, gate PHI_CHB), both
-  nfet_01v8_lvt 2/0.35. L 0.35 because the lvt device at L 0.15 has Vth 0.79 V at ss, -40 C with
-  0.53 V on its source (0.30 V overdrive at 1.62 V); at L 0.35 it is 0.71 V (0.38 V). The drop at
-  40 uA is 46 mV at tt, 64 mV at ss_cold. Make-before-break needs no skewed drivers: the switch to
-  the lower node (VC at 0 when PHI_CH opens; the dump node, decayed to 0 during PHI_CH, when it
-  closes) turns on first at the crossing of the two phases.
-- Dump resistor RD: res_high_po 0.35/10.3, 11.2 kOhm like R0, narrowest width for the least
-  capacitance on the dump node. IC then sits at V_R + drop both when dumping and at the end of
-  PHI_CH (so the charge of IC's own capacitance returns within the frame) and stays below 0.6 V
-  at ss, -40 C.
+- Steering: MCH (IC to VC) and MDU (IC to the dump node), both nfet_01v8_lvt 2/0.35. L 0.35
+  because the lvt device at L 0.15 has Vth 0.79 V at ss, -40 C with 0.53 V on its source (0.30 V
+  overdrive at 1.62 V); at L 0.35 it is 0.71 V (0.38 V). The drop at 40 uA is 46 mV at tt, 64 mV
+  at ss_cold.
+- Steering latch (second cut, the design review, DR12): the gates of MCH (CHG) and MDU (DUG) come
+  from two matched NOR2 (NMOS 0.84/0.15, series PMOS 1.68/0.15), cross-coupled: CHG =
+  NOR(PHI_CHB, DUG), DUG = NOR(PHI_CH, CHG). The window opens as PHI_CH rises (DUG falls, then
+  CHG rises) and closes as PHI_CHB rises (CHG falls, then DUG rises): break before make at both
+  ends, each window edge the falling edge of an equal gate from the rising edge of a matched
+  flip-flop, whatever the skew between PHI_CH and PHI_CHB. Between the two edges I_C charges IC for
+  a gate delay (~20 mV), which goes into VC at the opening and to the dump at the close. The phase
+  nets carry one NOR input each (3 fF) and their wire. With PHI_CH low and PHI_CHB high (EN low)
+  MDU is on; both low would leave the latch in either state.
+- Dump resistor RD: two res_high_po 1.41/23.1 in series, a copy of R0 (same width, segments,
+  heads). IC then sits at V_R + drop both when dumping and at the end of PHI_CH when I_C = I_R, so
+  the charge of IC's capacitance (about 120 fF: kdist's 70 cascodes and EN switches, the wire)
+  returns within the frame; the first cut's narrow 0.35/10.3 sat 10-15 mV off at ss_cold and
+  ff_hot (failure 16). At the loop's I_C/I_R (not 1 away from 27 C) the two levels differ by
+  (I_C/I_R - 1) V_R, which the K-fit takes in (bias blocks, K-fit).
+- IC dummy MDUD: nfet_01v8_lvt 0.84/0.35 (0.42 of MDU), drain and source on IC, gate CHG: it
+  takes from IC the channel charge that MDU leaves there as it opens (IC passes it on to VC), and
+  gives its own back as MCH opens at the close.
 - Discharge: MDS nfet_01v8 10/0.15 (4 fingers), ~45 Ohm at tt. Its half-size dummy MDD (5/0.15,
   drain and source on VC, gate on the complement) takes back MDS's channel charge and overlap kick.
   MDS's gate comes from a local NAND of PHI_DSCH and a copy delayed by res_high_po 0.35/30 into a
@@ -326,8 +439,8 @@ the corners' best TC2 codes (3 at ss_cold, 0 at ff_hot) move their drift by 0.02
   never while I_C charges C0. While EN is low PHI_DSCH is high and the gate is transparent.
   20 transistors.
 
-**sibtick_phase**, second cut (17 cells, 180 transistors; the first cut had 23 cells and 293): 3
-flip-flops (b0, and u0 twice: PHI_CH and PHI_CHB), 3 latches, 11 gates. The state is
+**sibtick_phase**, third cut (17 cells, 202 transistors; the second had 180, the first 293): 3
+flip-flops (b0, and u0 twice: PHI_CH and PHI_CHB on dfbbp_1), 3 latches, 11 gates. The state is
 s = 2*G(u) + b0 as in the first cut: b0 is the binary LSB and CLK_OUT, u a 2-bit Gray (Johnson)
 count that steps on the rising edges that leave an odd state; all 8 codes lie on the cycle.
 - Count: the next Gray value (m0 = !u1, m1 = u0) is taken by two master latches open while CK64
@@ -341,12 +454,18 @@ count that steps on the rising edges that leave an odd state; all 8 codes lie on
   another, no glitch. The master-slave order needs no skew control: gm falls at the NOR's NMOS
   threshold of a rising CK64, before the clock inverters of u1's latch and the flip-flops switch,
   and rises at its series-PMOS threshold of a falling one, after u1's latch has closed.
-- PHI_CH and PHI_CHB: two dfrtp_1 on the same edge, D = m0 and !m0 settled half a period before.
-  PHI_CHB carries its steering switch alone, PHI_CH also m1's D and the PHI_INT decode (~3 fF):
-  at the close of the window PHI_CHB crosses mid-supply 14-17 ps before PHI_CH (tt, ff_hot;
-  3 ps after it at ss_cold), the first cut's edges to within 5 ps (failure 13).
-- EN low: every latch and flip-flop reset: state 0 (PHI_DSCH, PHI_XFER high), PHI_CH and PHI_CHB
-  low (both steering switches open; I_C is off then), PHI_INT and CLK_OUT low.
+- PHI_CH and PHI_CHB: two dfbbp_1 (set and reset) on the same edge, D = m0 and !m0 settled half a
+  period before; PHI_CH's flip-flop uses its reset, PHI_CHB's its set, so with EN high both cells
+  see the same levels on every pin but D. Their Q outputs carry the wire and one NOR input of
+  sibtick_rc each, nothing else: m1's D comes from PHI_CHB's Q_N (= u0), the PHI_INT decode
+  (and2) from PHI_CH's Q_N (= !u0). The window is the time between their rising edges: -1.5 ps
+  from 4 T at tt (phase_timing win_ps_64). A dfbbp_1 rises 60-210 ps later than it falls
+  (ch_err_ps, chb_ps below); only its rising edges time the window now. (The first and second
+  cuts: two dfrtp_1, PHI_CH also carrying m1's D and the decode, so that PHI_CHB crossed first at
+  the close, failure 13; with the steering latch that order is not needed, and the load is the
+  error: failure 17.)
+- EN low: every latch and flip-flop reset: state 0 (PHI_DSCH, PHI_XFER high), PHI_CH low and
+  PHI_CHB high (I_C has its dump path from EN's rise: failure 18), PHI_INT and CLK_OUT low.
 - Drivers: one cell a port, strength 1 for the phases (each integrator phase drives two switch
   gates, 1-2 fF of gate charge measured, and its wire; the bench keeps 60 fF, into which PHI_INT
   rises in 0.96 ns and falls in 0.38 ns at tt, 10-90%, where the first cut's nor3b_2 took 1.56 and
@@ -354,10 +473,11 @@ count that steps on the rising edges that leave an odd state; all 8 codes lie on
   first cut's clkinv_1 0.5 and 0.55 ns), strength 2 for CLK_OUT (clkbuf_4 input, 20 fF, wire).
   PHI_DSCH and PHI_XFER come from a lightly loaded copy of PHI_XFERB, so the end of the discharge
   does not wait on the integrator's load.
-- Kit cells are instantiated in the RTL for the clock gate gm, the decodes and the drivers
-  (synthesis merged PHI_DSCH and PHI_XFER into one function, built the complements from two-stage
-  and/or gates and would load PHI_CH or PHI_CHB as it found); the flip-flops, latches and their
-  inverters are synthesized.
+- Kit cells are instantiated in the RTL for the clock gate gm, the decodes, the drivers and the
+  two dfbbp_1 of PHI_CH and PHI_CHB (synthesis merged PHI_DSCH and PHI_XFER into one function,
+  built the complements from two-stage and/or gates, would load PHI_CH or PHI_CHB as it found, and
+  would map a reset and a set flip-flop to different cells); the other flip-flop, the latches and
+  their inverters are synthesized.
 - No clock buffer on CK64: with loop-like 0.3 ns CK64 edges (the whole loop gives 0.27 ns at tt,
   0.29 ns at ss_cold, 10-90%) a clkbuf_1 moved the window by 1.3-3.6 ps at reltol 1e-4, and the
   latch order holds with 0.5 ns edges at every corner (phase_timing, _125s); it would cost four
@@ -442,36 +562,148 @@ count that steps on the rising edges that leave an odd state; all 8 codes lie on
     second of two equal ports and a nor2b for gm with its own inverter on b0; these cells are now
     instantiated. clkinv cells are barred from abc (three devices where inv_1 has two).
 
+16. **Charge window with the loop's loads (the design review, DR12).** The first cut's rc_window
+    and phase_timing put 5 fF on PHI_CH and PHI_CHB (the core 10 fF) and 20 fF on IC, where
+    sibtick_kdist's I_C output alone carries 94 / 100 / 88 fF at 0.45 V (tt / ss_cold / ff_hot;
+    kdist_rout, cout_ic_ff, an .ac run of the cell: 70 lvt 2/2 cascodes and the EN switches). With
+    the core's wires from one include (spice/sibtick_wires.spice) and IC and IR fed through a copy
+    of kdist's output stage (benches/kdist_out.spice, within 1.6% of the cell's capacitance), the
+    window at lock read -53.8 / -77.8 / -42.3 ps (rc_window, first-cut rc and phase logic; -53.9 /
+    -66.2 / -37.8 ps when carried to V_R along the p0-p2 chord as the first cut's bench did) against
+    the row's 50 ps. The chord is a poor carry once IC is heavy (the window moves about -3 ps per mV
+    of V_C at the end, and V_R lies 0.1 V from chain a's V_C at ss_cold and ff_hot): rc_window now
+    interpolates through the three codes (quadratic). Causes,
+    from scratch runs of the rc alone (its phases from sources, the three codes, to V_R): (a) IC
+    returns its charge only where it ends the window at the dump level; the narrow dump resistor
+    (0.35/10.3) differs from R0 in heads and width, and sat 15 mV low at ss_cold and 10 mV high at
+    ff_hot: about -36 and +27 ps; (b) at the close the first cut made before it broke, with the
+    dump node decayed to 0 V during PHI_CH: V_C drained through MCH and MDU, a step of -65 to -77
+    ps at ff_hot in the waveform; (c) MDU's channel charge at the opening reaches VC through IC.
+    The rc alone at lock, tt / ss_cold / ff_hot: first cut -45.8 / -73.0 / -37.6 ps; dump
+    resistor a copy of R0 -37.3 / -23.5 / -59.2; with a half dummy on VC (tried, not kept: not the
+    cause) -35.5 / -21.6 / -57.0; with matched local buffers (two inverters a gate, tried)
+    -27.6 / -19.3 / -48.1; with the cross-coupled NOR latch (break before make) -33.2 / -17.8 /
+    -52.8; with it and an IC dummy gated with MCH, 1.0 um +35.9 / +31.2 / +35.9, 0.70 um +14.3 /
+    +16.0 / +8.2, 0.84 um +24.4 / +23.1 / +21.1 (kept: the flattest over corners). Fix: the dump
+    resistor a copy of R0, the NOR latch, the IC dummy 0.84/0.35.
+17. **Window lost to the load on PHI_CH (third cut of the phase logic).** With the latch the
+    window is the time between the rising edges of PHI_CH and PHI_CHB, on dfbbp_1 cells whose
+    rising edge is slow (hvt output PMOS). PHI_CH still carried m1's D and the PHI_INT decode (~3
+    fF): the phase logic took 42 / 50 / 39 ps off the rc's window (rc_window at lock -18.0 / -26.6
+    / -17.8 ps, the rc alone +24.1 / +23.0 / +20.7). Fix: the logic takes u0 from the flip-flops'
+    complement outputs, so PHI_CH and PHI_CHB carry equal loads: +20.0 / +10.9 / +1.6 ps at lock;
+    the rising-edge window of phase_timing reads -1.5 / -1.6 / -0.9 ps.
+18. **No path for I_C at EN (the design review, DR13).** The phase logic reset PHI_CH and PHI_CHB
+    both low, so from EN's rise until the first PHI_CHB edge I_C had no path and charged IC. kdist_en
+    now runs with the front end behind IC and IR (sibtick_rc, sibtick_c0 at code 178, sibtick_phase
+    with CK64 from 80 ns after EN). At ss_cold, with the first cut's phase logic and rc: IC rose to
+    0.980 V by the first CK64 edge (0.992 V at most), VBP and VBT moved 16.0 and 17.4 mV, and the
+    frame-averaged I_C/I_R took 400 ns to settle within 0.05% (row bias_en_settle: 300 ns). Fix:
+    PHI_CHB set high while EN is low (dump path open at EN), on a set-reset flip-flop equal to
+    PHI_CH's: IC 0.555 V by the first edge (0.609 V at most, in the break-before-make gap at the
+    close), VBP and VBT 0.007 and 0.015 mV, settled in 36 ns.
+19. **A step of C0 read as zero (scripts/c0step.tcl, first version).** The c0 bench writes C with
+    six significant digits, so 6669.00 fF comes out as 6669, an integer to Tcl's expr: the step
+    (6679 - 6669)/6669 read 0 at code 203 (ss_cold, 125 C). Fix: double(); a test with integer C
+    values (tests/c0step.test).
+
 ### sibtick_c0 figures (benches/c0.sp)
 
 C is measured as charge over voltage from V0 to V_C = 0.45 V with the switches in place (the
-reason: an off plate floats, so an operating point does not know its voltage), all 512 codes from
-code 0 and the nine one-hot copies (the sum checked against copies at 511 and 178).
+reason: an off plate floats, so an operating point does not know its voltage), on one front end
+(sibtick_rc and sibtick_c0, VC with the core's 20 fF of wire, IC and IR through kdist_out) at codes
+0, 2^i, 511 and 178, one transient each: all 512 codes follow from code 0 and the nine one-hot
+increments (the sum checked against 511 and 178, within 0.06%). The first cut measured twelve
+copies side by side; one front end code by code keeps one mismatch draw for every code
+(signoff keeps a sample's draw across alterparam and reset), which the mismatch row needs. The deck
+writes the table (c0_table.txt: code, C in fF, then "end"); scripts/c0step.tcl gives the largest
+and smallest step and their codes (tests/c0step.test: a 0.25% step at a known code, the worst first
+and last, integer values, cut and garbled tables).
 
-| corner | C(0) pF | C(511) pF | C(178) pF | step max % | step min % | off share at 178 % | code for 32 MHz |
+Runs of 2026-12-22 (schematic; `signoff sim signoff/sibtick.toml c0 --corner C --samples 0`, with
+`--at temp=-40,0,27,85,125` for the K-fit's C0(T)):
+
+| corner | C(0) pF | C(511) pF | C(178) pF | step max % (code) | step min % | off share at 178 % | code for 32 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 4.116 | 8.277 | 5.564 | 0.197 | 0.098 | 6.58 | 180 |
-| ss_cold | 4.600 | 9.737 | 6.388 | 0.218 | 0.103 | 6.16 | 34 |
-| ff_hot | 3.657 | 6.977 | 4.813 | 0.177 | 0.093 | 7.05 | 439 |
+| tt | 4.136 | 8.297 | 5.584 | 0.1963 (0) | 0.0980 | 6.56 | 178 |
+| ss_cold | 4.620 | 9.757 | 6.408 | 0.2169 (0) | 0.1028 | 6.14 | 32 |
+| ff_hot | 3.677 | 6.997 | 4.833 | 0.1771 (7) | 0.0924 | 7.02 | 436 |
 
-From the CI run of 2026-12-22 (with the code gate; the first cut without it read 4.124 / 4.607 /
-3.666 pF at code 0). The LSB is 8.11 fF at tt (u - C_p: C_p = 1.14 fF a unit). The step is
-monotonic at every corner; the 0.2% step holds at tt (the row), 0.218% at ss_cold where the unit
-grows more than the plates.
+The first cut's bench (twelve copies, no VC wire) read 4.116 / 4.600 / 3.657 pF at code 0 and
+steps of 0.197 / 0.218 / 0.177%; the core's 20 fF on VC takes 0.5% off every step. The LSB is
+8.12 fF at tt (u - C_p: C_p = 1.13 fF a unit). C0 is monotonic at every corner and temperature
+run (least step 0.092% at ff_hot, 125 C). The step row (c0_step) now holds at every corner: met at
+tt and ff_hot, missed at ss_cold (0.217%; below, the review's DR14).
+
+C0(T) at the corners' 32 MHz codes (the K-fit's input, tests/cases/kfit/c0_temp_*.txt): code 177
+at tt +0.132% from 27 to 125 C (-0.075% at -40 C); code 19 at ss_cold +0.26% (-0.16%); code 415
+at ff_hot +0.033% (-0.010%): the off units' junctions, so the fewer bits a corner leaves off, the
+less TC.
+
+Mismatch (row c0_step_mismatch, 20 fixed-seed samples at tt, the kit's models): largest step over
+all codes 0.1960 to 0.1992% (sample 2, code 7), every sample within 0.2%. The kit's MIM mismatch
+is sw_mm_cmim/sqrt(W L) with sw_mm_cmim = 4.7e-3 (models_global.spice of the combined models):
+0.22% for the 2 um unit (with dW), not 1.4%; the bit-0 increment spread by 0.28% over the
+samples (sigma 0.023 fF of 8.1 fF), and the 255 -> 256 carry (sigma about sqrt(511) x 0.22% of a
+unit, 5%) stays far below the code-0 step at every code.
 
 ### Bracket by the kit's law
 
-f = 2/(R0 C) with I_C/I_R = 1 and R0 taken back to 27 C (the bias TC cancels R0's TC):
+f = 2/(R0 C) with I_C/I_R = 1 and R0 taken back to 27 C (the bias TC cancels R0's TC); c0 bench,
+2026-12-22:
 
-| case | f | row | margin to row | margin after 0.8% drift allowance |
-|---|---|---|---|---|
-| code 0, ss_cold, -40 C | 34.30 MHz | >= 33.6 | 2.1% | 1.3% |
-| code 0, ss_cold at 125 C | 34.25 MHz | >= 33.6 | 1.9% | 1.1% |
-| code 511, ff_hot, 125 C | 29.85 MHz | <= 30.4 | 1.8% | 1.0% |
-| code 511, ff_hot at -40 C | 29.74 MHz | <= 30.4 | 2.2% | 1.4% |
+| case | f | row (c0_bracket_*: with the 0.8% drift allowance) | margin |
+|---|---|---|---|
+| code 0, ss_cold, -40 C | 34.207 MHz | >= 33.87 | +1.0% |
+| code 0, ss_cold at 125 C | 34.166 MHz | >= 33.87 | +0.87% |
+| code 511, ff_hot, 125 C | 29.761 MHz | <= 30.16 | +1.34% |
+| code 511, ff_hot at -40 C | 29.652 MHz | <= 30.16 | +1.7% |
 
-The step row (0.2% at tt) limits the range: C(0) is set to 0.197% of one LSB, and R0 then splits
-the margin between the two ends.
+The core's VC wire moved both ends 0.5% (the first cut read 34.25 and 29.85 MHz at the worst
+temperatures). The two worst margins add up to 2.2%: that sum is what a change of R0 can share
+between the ends, and what the C0 array's range has left over the corners' spread.
+
+### C0's step at the slow corner (the design review, DR14)
+
+The specification asks a step of at most 0.2% at every code; the project row c0_step judged tt
+alone, and ss_cold reads 0.217% (code 0, the largest step: one LSB over C(0)). At ss_cold the
+cap corner is high: the kit's law C = Ca (W + dW)(L + dW) with dW +0.095 um grows the 2 um unit
+by 21.6% and a 20.85 um plate by 12.5%, so the LSB grows 8% more than C(0) (whose junction share
+grows less still).
+
+Range against step (the design review, DR1): with step x = LSB/C(0) the array spans
+C(511)/C(0) = 1 + 511 x, at most 2.02 for x = 0.2%. The bracket needs f_code0 at ss_cold (R and C
+high) >= 33.87 MHz and f_full at ff_hot (R and C low) <= 30.16 MHz, so with R0 free the array must
+cover 33.87/30.16 = 1.123 times the R0 C(0) ratio of the two corners (1.66 here: R0 12.66 and
+9.60 kOhm, C(0) 4.62 and 3.68 pF), so 1 + 511 x >= 1.86 at ff_hot, x >= 0.168%; this array has
+0.177% there (C(511)/C(0) = 1.90, the 2.2% margin sum). Bringing ss_cold to 0.2% by raising
+C(0) shrinks the range at every corner by the same 8.5%; the range then falls short. The two
+steps scale apart because unit and plates follow the corner differently: only a unit whose
+relative spread is closer to the plates' (larger), or plates that spread like the unit, change
+the ratio, and the second widens C(0)'s own spread. Attempts (c0 bench on scratch netlists, runs
+of 2026-12-22, schematic; margins by the kit's law with R0 free, i.e. the sum of the two worst
+bracket margins; the current array: steps 0.196 / 0.217 / 0.177%, sum +2.2%):
+
+1. Plates that track the unit: the fixed part as 382 unit-size (2 um) plates. Steps 0.196 /
+   0.203 / 0.189%: ss_cold still over (C(0)'s junction share does not track), and C(0) now spreads
+   like the unit: f_code0 at ss_cold 31.94 MHz and f_full at ff_hot 30.82 MHz, sum of margins
+   -8.0%. Not kept.
+2. A larger C(0): a fifth plate of 13.35 um (+8.8%). Steps 0.180 / 0.1993 / 0.163%: ss_cold met,
+   but the range falls: sum of margins -1.8% (f_code0 31.38 MHz with the present R0; no R0 meets
+   both ends). Not kept.
+3. A larger unit, 3 um (19.9 fF), with ten 20.85 um plates (C(0) 9.46 pF at tt). Steps 0.197 /
+   0.209 / 0.185%: the corner ratio falls from 1.23 to 1.13 (dW matters less on a larger
+   plate), and the sum of margins rises to +3.8%; raising C(0) 4.7% for 0.200% at ss_cold leaves
+   about +1.5%: met by the kit's law. A 4 um unit (34.4 fF, nineteen plates) gave 0.191 /
+   0.182% at tt / ff_hot (ss_cold not measured: the 200 ns bench did not reach 0.45 V at code 511).
+   But C0 is then 2.3 times larger (C(0) ~9.9 pF, C_max ~20 pF, about 2.3 times the area), so
+   for 32 MHz either R0 falls to ~4.8 kOhm (V_R ~0.19 V at 27 C: the integrator's loop gain
+   g = K' V_R C_S/C_INT falls from 0.73 to ~0.31 unless C_S/C_INT doubles, and its offset weighs
+   2.3 times more) or I_R and I_C rise to ~95 uA (power: ~510 uW at tt against the 500 uW row).
+   Not done here: a redesign of the front end, the integrator and the bias around a larger C0.
+
+The row stays unmet at ss_cold and stands in signoff/pending with this analysis; the step under
+mismatch (20 samples at tt) is met.
 
 ### Plate memory (benches/rc_memory.sp)
 
@@ -479,7 +711,9 @@ Two front ends on one sibtick_phase at 64 MHz: R at code 178 throughout; T at 24
 until mid-PHI_INT of frame 1, where bit 6's pin is cleared with V_C high, then 178. The code gate
 passes the change at the next PHI_DSCH, whose start still finds V_C high: bit 6's switch opens
 with its plates charged, and only the ties take the charge away. Largest |V_C/V_C(R) - 1| at
-mid-PHI_INT of frames 2-4 (row `c0_memory`, at most 100 ppm): 0.67 ppm at tt, 0.40 ppm at ss_cold, 21.4 ppm at ff_hot (CI run of 2026-12-22). Before the code gate,
+mid-PHI_INT of frames 2-4 (row `c0_memory`, at most 100 ppm): 1.15 ppm at tt, 0.86 ppm at ss_cold,
+19.5 ppm at ff_hot (runs of 2026-12-22 with the second-cut rc and phase logic and the loop's loads;
+the CI run of the first cut read 0.67, 0.40 and 21.4 ppm). Before the code gate,
 a third copy with sibtick_c0's PHI_DSCH pin on VSS (ties held off) showed 3757 ppm at tt,
 1809 ppm at ss_cold and 2600 ppm at ff_hot with bit 6 cleared at V_C 0.41, 0.36 and 0.48 V; that
 copy was dropped, since PHI_DSCH now also opens the code gate and cannot be held off alone.
@@ -487,24 +721,39 @@ copy was dropped, since PHI_DSCH now also opens the code gate and cannot be held
 ### sibtick_rc figures (benches/rc_window.sp)
 
 The window that C0 sees is measured against a reference copy that takes I_C for exactly 4 T
-(same VC capacitance and pedestal) and carried to the lock level V_C = V_R along its slope
-(-0.83 ps/mV: mostly IC's capacitance, 20 fF assumed for the cascoded source's drain and wire).
-Headroom figures are at the plan's V_R (0.45 V at 27 C, 0.53 V at -40 C, 0.36 V at 125 C) with
-I_C = I_R = V_R/R0.
+(same VC capacitance and pedestal). IC and IR carry kdist's output capacitance (kdist_out), every
+net between blocks the core's wire. Since T is fixed, chain a (with the phase logic) ends V_C away
+from V_R at ss_cold and ff_hot; the rc's window at V_C = V_R is interpolated through chains p0,
+p1, p2 (codes 0, 178, 511, phases from sources, quadratic), and the phase logic's share is chain a
+less p1 at code 178. Headroom figures are at the plan's V_R (0.45 V at 27 C, 0.53 V at -40 C, 0.36 V
+at 125 C) with I_C = I_R = V_R/R0. Runs of 2026-12-22 (schematic):
 
-| corner | window at lock, with phase logic | rc alone | overdrive of MCH | IC top at lock | residue code 511, T 15.6 ns | residue code 0, T 8.33 ns | V_C after PHI_DSCH |
-|---|---|---|---|---|---|---|---|
-| tt | -34 ps | -50 ps | 732 mV | 0.497 V | < 0.01 ppm | 14 ppm | +202 uV |
-| ss_cold | -34 ps | -39 ps | 377 mV | 0.599 V | < 0.01 ppm | 71 ppm | +164 uV |
-| ff_hot | -41 ps | -61 ps | 1127 mV | 0.410 V | 0.07 ppm | 3.4 ppm | +234 uV |
+| corner | window at lock (row rc_window) | rc alone at lock | phase logic's share | slope with V_C | overdrive of MCH | IC top at lock | residue code 511 / code 0 | V_C after PHI_DSCH |
+|---|---|---|---|---|---|---|---|---|
+| tt | +20.0 ps | +24.1 ps | -4.1 ps | -3.13 ps/mV | 732 mV | 0.496 V | < 0.01 / 15 ppm | +191 uV |
+| ss_cold | +10.9 ps | +23.0 ps | -12.1 ps | -3.44 ps/mV | 377 mV | 0.599 V | < 0.01 / 72 ppm | +160 uV |
+| ff_hot | +1.6 ps | +20.7 ps | -19.1 ps | -2.96 ps/mV | 1127 mV | 0.400 V | 0.07 / 4.5 ppm | +213 uV |
 
-The offset is negative and nearly the same at every corner (7 ps spread, 0.01% of 62.5 ns), and
-does not change with T at a given V_C (-5.9 ps at 15.6 ns and -6.8 ps at 12.5 ns in a test with the
-earlier 12.4 kOhm dump). The rows hold it within 50 ps, the residue below 100 ppm, the overdrive
-above 350 mV and IC below 0.6 V. Margins are thin at ss_cold: IC tops at 0.599 V (the end of
-PHI_CH: V_R 0.53 V plus a 69 mV drop), the overdrive is 377 mV. The code-0 residue test uses the
-fastest frame of the range (T = 8.33 ns) at every corner, where ss_cold's code 0 locks near
-T = 14.6 ns: it is conservative there.
+The first cut in its own bench (5 fF on the phases, 20 fF on IC): -34 / -35 / -45 ps; the same
+first cut in this bench (the loop's loads): -53.8 / -77.8 / -42.3 ps, the rc alone -45.8 / -73.1 /
+-37.6 ps (failure 16).
+The slope is IC's capacitance over I_C: 125 / 138 / 118 fF on IC (kdist's cascodes and switches,
+the wire, the cell's own). The IC node peaks at 0.599 V at ss_cold in chain a (0.60 V is what I_C's
+cascoded source needs), in the gate delay of break before make at the close.
+
+The rows judge the window with I_C = I_R. In the loop I_C/I_R is not 1 away from 27 C (the K-fit
+makes it follow R0: about 0.97 at -40 C, 1.06 at 125 C), and the dump level, I_C RD, then sits
+(I_C/I_R - 1) V_R from the level that ends a charge, V_R: IC's capacitance gives
+C_IC (I_C/I_R - 1) V_R / I_C more window. Scratch runs of the rc alone at ff_hot with I_C set to
+the K-fit's ratio (1.033 at 85 C, 1.062 at 125 C): first-cut rc -0.6 and +35.1 ps, this cut
++56.1 and +89.1 ps, against +19.5 and +20.7 ps with I_C = I_R. In frequency the term is
+f ~ r (1 + k (r - 1)), r = I_C/I_R, k = C_IC/C0 (0.019-0.029 at the corners' codes): a TC that
+follows R0's, about +11 ppm/K at tt (0.19% over -40..125 C), which the K-fit now takes in (bias
+blocks, K-fit) and the TC1 trim absorbs. The window at the loop's ratio at ff_hot (125 C) would read
+about +70 ps with the phase logic. Removing the term needs the dump node held at V_R (an
+amplifier sinking I_C) or much less capacitance on IC: kdist with 18 or 10 cascodes (2/2) in place
+of 70 gave 42 and 26 fF but 32 and 10 MOhm of output resistance at ss_cold (row bias_rout_ic: 50
+MOhm; kdist_rout, scratch netlists). Open (signoff/pending: dump_level).
 
 ### sibtick_phase figures (benches/phase_timing.sp, tests/phase.test)
 
@@ -516,8 +765,36 @@ the kit's functional models stand for the instantiated cells). Eight slips plant
 (polarities, the gate gm, the decode inputs, reset values) and one in the bench's resync were each
 caught.
 
-Second cut on transistors (phase_timing; the copy with 0.5 ns CK64 edges has lumped loads);
-cross_v is the crossing of PHI_CH falling and PHI_CHB rising at the close, interpolated:
+Third cut on transistors (phase_timing, runs of 2026-12-22, schematic; the loop's loads: the core's
+wires, sibtick_rc and sibtick_c0, kdist_out on IC and IR; the copy with 0.5 ns CK64 edges has
+the cells' inputs as capacitors). win_ps is the window that the steering latch times, PHI_CH
+rising to PHI_CHB rising less 4 T; cross_v, the crossing of PHI_CH falling and PHI_CHB rising, no
+longer matters (the latch breaks before it makes at both ends):
+
+| corner | CK64 | PHI_CH width | CH width error | PHI_CHB low width error | win_ps | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | cross_v | glitches |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 64 MHz | 3.9950 T | -78 ps | +76 ps | -1.5 ps | 1.491 T | 1.492 T | 0.496 T | 0.498 T | 49.94% | 0.47 V | 0 |
+| tt | 125 MHz | 3.9904 T | -77 ps | +77 ps | -0.8 ps | 1.482 T | 1.484 T | 0.493 T | 0.497 T | 49.88% | 0.47 V | 0 |
+| tt | 125 MHz, 0.5 ns edges | 3.9904 T | -77 ps | +76 ps | -1.0 ps | 1.476 T | 1.489 T | 0.490 T | 0.501 T | 49.86% | 0.47 V | 0 |
+| ss_cold | 64 MHz | 3.9866 T | -209 ps | +208 ps | -1.6 ps | 1.478 T | 1.478 T | 0.502 T | 0.504 T | 49.82% | 0.16 V | 0 |
+| ss_cold | 125 MHz | 3.9740 T | -208 ps | +207 ps | -1.3 ps | 1.457 T | 1.457 T | 0.505 T | 0.507 T | 49.64% | 0.16 V | 0 |
+| ss_cold | 125 MHz, 0.5 ns edges | 3.9737 T | -210 ps | +209 ps | -1.5 ps | 1.439 T | 1.462 T | 0.503 T | 0.523 T | 49.64% | 0.16 V | 0 |
+| ff_hot | 64 MHz | 3.9960 T | -62 ps | +62 ps | -0.9 ps | 1.491 T | 1.491 T | 0.496 T | 0.501 T | 49.88% | 0.57 V | 0 |
+| ff_hot | 125 MHz | 3.9923 T | -62 ps | +62 ps | -0.6 ps | 1.483 T | 1.483 T | 0.491 T | 0.503 T | 49.77% | 0.57 V | 0 |
+| ff_hot | 125 MHz, 0.5 ns edges | 3.9930 T | -56 ps | +56 ps | -0.6 ps | 1.479 T | 1.486 T | 0.489 T | 0.504 T | 49.74% | 0.60 V | 0 |
+
+The dfbbp_1 output rises 60-210 ps later than it falls, so PHI_CH's high and PHI_CHB's low widths
+err by that much in opposite directions; the window takes only rising edges and errs by 1.6 ps or
+less. Rows phase_glitches, phase_glitches_fast, phase_glitches_slow and phase_gap are met at every
+corner. Icarus: tests/phase_tb.sv now expects PHI_CHB high while EN is low; the scramble forces
+the two instantiated flip-flops' D inputs over one rising edge (the other storage elements are
+written directly). Eleven slips planted in copies of the RTL (PHI_CHB reset low again, PHI_CH set
+high, each flip-flop's D inverted, gm's polarity, the PHI_INT decode on the wrong Q_N, m1's D from
+the wrong Q_N, b0's reset value, m0 = u1, the PHI_DSCH decode on u1, u1's latch on the other
+clock phase) were each caught (26 to 769 of 795 checks missed).
+
+The second cut through the same bench (with its own loads of the time: 5/5 fF phase wires, 20 fF
+on IC), for comparison:
 
 | corner | CK64 | PHI_CH width | CH width error | PHI_CHB low width error | PHI_DSCH | PHI_INT | gap DSCH-CH | gap INT-DSCH | CLK_OUT duty | cross_v | glitches |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -567,12 +844,16 @@ first cut 0.37 and 17.0 ppm at tt and ff_hot in the current bench; row 100 ppm).
 
 ### Not done
 
-- No mismatch samples, no crossings (ss with low passives, ff with high), no layout.
+- Mismatch: the c0 bench only (20 samples at tt). No crossings (ss with low passives, ff with
+  high), no layout.
 - The integrator's sampling capacitor is not on VC in these block benches (the whole loop has it).
 - Phase logic: no static timing of the latches (their order is argued from thresholds in the RTL
   and checked on transistors with 0.5 ns clock edges at the three corners); no layout, so PHI_CH
-  and PHI_CHB carry estimated wire only, and the window moves by about 5 ps per fF on PHI_CHB
-  (at ff_hot the window reads -45 ps against the row's 50 ps).
+  and PHI_CHB carry estimated wire only. The window is the difference of their rising delays on
+  dfbbp_1, whose slow rising edge made 3 fF of extra load on PHI_CH cost 42 ps at tt (failure 17):
+  about 14 ps per fF of difference between the two wires, so they must be drawn alike.
+- The window at the loop's I_C/I_R (above) and C0's step at ss_cold (DR14): open, in
+  signoff/pending.
 
 ## Loop blocks: sibtick_int, sibtick_v2i, sibtick_vco
 
@@ -732,10 +1013,13 @@ The rows and parts not met or not built stand in `signoff/pending`, which CI pri
 those, seen in these runs and left as they are for now:
 - Standby current with EN low: 94 uA at tt (gen and kdist keep running, their outputs steered to
   VSS, so that EN does not kick the bias lines).
-- The window offset of the front end is -45 ps at ff_hot against the row's +-50 ps, and it moves
-  by about 5 ps per fF of load on PHI_CHB: the drawn wire must be held to the estimate.
-- IC reaches 0.599 V at ss_cold against the 0.6 V that I_C's cascode needs (row `rc_ic_range`),
-  and the steering overdrive is 377 mV against 350 mV: thin margins at the slow corner.
+- The charge window is +20 / +11 / +2 ps at lock with I_C = I_R (row +-50 ps), but follows
+  I_C/I_R through IC's ~120 fF: about +70 ps at ff_hot's 125 C at the loop's ratio, a TC that the
+  K-fit takes in (front end; signoff/pending: dump_level). It moves about 14 ps per fF of
+  difference between the PHI_CH and PHI_CHB wires: the two must be drawn alike.
+- IC reaches 0.599 V at ss_cold against the 0.6 V that I_C's cascode needs (row `rc_ic_range`;
+  0.609 V for a gate delay at the close of the window in kdist_en), and the steering overdrive is
+  377 mV against 350 mV: thin margins at the slow corner.
 - The integrator's transfer leaves 26-47% of its step at CK64 125 MHz (g falls with it at code 0
   on the fast corner, 0.39), its preset starts the ring 22% fast at ff_hot, and g at the typical
   code on the fast corner is 0.58, below the plan's 0.6.
