@@ -3,7 +3,7 @@
 * dir_pct, dic_pct: current change over 0..0.6 V in % (supply and V_R sensitivity of the mirrors).
 * cout_ic_ff, cout_ir_ff: capacitance of the IC and IR outputs at 0.45 V (about their level at lock),
 * cout_ic_06_ff at 0.6 V: Im(Y)/w from an .ac run at 10 MHz (the outputs' resistance is far too high
-* to count there). The front-end benches load IC with this capacitance (benches/kdist_ic.spice).
+* to count there). The front-end benches load IC with this capacitance (benches/kdist_out.spice).
 
 * The bias lines carry the core's estimated wire loads (spice/sibtick_wires.spice).
 .include ../spice/sibtick_wires.spice
