@@ -14,6 +14,9 @@ int_loop: integrator OTA in its charge-transfer configuration, loop gain and pha
 * (code 511 on fast transistors with R and C high at 125 C and 1.62 V, a crossing): near the foot
 * of its output swing the NMOS cascode leaves saturation and the OTA needs an input offset to hold
 * VCTRL, which the loop then reads as V_C - V_R (the design review, DR19).
+* Nets between blocks carry the core's estimated wire loads (spice/sibtick_wires.spice); CK64 also
+* 30 fF for the phase logic's clock inputs.
+.include ../spice/sibtick_wires.spice
 vdd vdd 0 {vdd}
 btc tc 0 v = temper
 * V_R follows VBE (0.52 V at -40 C, 0.45 V at 27 C, 0.35 V at 125 C), with R0 as source impedance
@@ -43,6 +46,11 @@ xdut vdd 0 en vr vc phi phib phx phxb ibint vctrl sibtick_int
 xv2i vdd 0 en vctrl ibv2i ivco sibtick_v2i
 xvco vdd 0 en ivco ck sibtick_vco
 cck ck 0 30f
+cw_ck64 ck 0 {cw_ck64}
+cw_vctrl vctrl 0 {cw_vctrl}
+cw_ivco ivco 0 {cw_ivco}
+cw_vr vr 0 {cw_vr}
+cw_vc vc 0 {cw_vc}
 * DC loop only: VCTRL at the typical code's lock level (0.97 V at -40 C, 0.845 V at 27 C, 0.70 V at 125 C)
 bsh vctrl sh0 v = (0.845 - 1.65e-3*(temper - 27)) - (0.45 - 1.05e-3*(temper - 27))
 vdel sh0 sh dc 0
