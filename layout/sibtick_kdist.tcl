@@ -14,44 +14,47 @@
 #   CP CC  I_C's PTAT and CTAT units (MCP, MCC)                cascode MCK
 #   BP BT  IB_INT's and IB_V2I's units (MBP, MBT)              cascodes MBPK, MBTK
 #   H1 H2  I_C's half PTAT unit, two units in series (MCH1, MCH2); cascode beside H2 (MCK)
-#   Q1-Q4  I_C's quarter PTAT unit, four in series (MCQ1-4); cascode beside Q4 (MCK)
 #   T1-T4  I_C's quarter CTAT unit, four in series (MCT1-4); cascode beside T4 (MCK)
+#   E1-E8  I_C's eighth CTAT unit, eight in series (MCE1-8); cascode beside E8 (MCK)
 #   D      dummy unit and dummy cascode (MUD, MKD), every terminal on VDD
-# Beside H1, Q1-Q3 and T1-T3 (no cascode of their own) stands a dummy cascode.
+# Beside H1, T1-T3 and E1-E7 (no cascode of their own) stands a dummy cascode. The stacks fill the
+# middle column from row 5 to row 19, each symmetric about the centre and monotonic in its own
+# slot (H, T, E), so that its inner nodes are short segments that never overlap.
 # The pattern is point-symmetric about the centre (row 12, column 3): every kind's centroid, so
 # each output's PTAT and CTAT share, sits on the array's middle. The middle row holds the CP unit
-# at the centre and six spare positions (D) in three mirrored pairs. To change a count, edit that
-# row alone: a pair of D (columns 0 and 6, 1 and 5, or 2 and 4) becomes two units of one kind, or a
-# mirrored pair of units becomes D or another kind; then set the same counts in the schematic (the
-# kind's m, its cascode's m, and the m of MUD and MKD: every D here is one MUD and one MKD). An odd
+# at the centre, four units moved out of the middle column to make room for the stacks (CC, CP in
+# mirrored pairs) and two spare positions (D) at its ends. To change a count, edit that row alone:
+# the pair of D (columns 0 and 6) becomes two units of one kind, or a mirrored pair of units
+# becomes D or another kind; then set the same counts in the schematic (the kind's m, its
+# cascode's m, and the m of MUD and MKD: every D here is one MUD and one MKD). An odd
 # change puts its single unit in column 2 or 4 of that row, a column pitch from the centre (the
 # kind's centroid moves by 15.6 um / N).
 set ROWS {
-    {D  D  D  D  D  D  D }
+    {D  D  D  D  D  D  D}
     {CC RC CC RC CP RC CC}
     {RC CC RC RP RC CC RC}
     {CC RC CC RC CC RC RP}
     {RC BP RC CC RC BP RC}
-    {CC RC CC CP CC RC CC}
-    {RC CC CP CC RC CC RC}
-    {CC RC CC Q4 CC RC CC}
-    {RC BT RC T4 RC BT RC}
-    {RP RC CC H2 CC RC CC}
-    {RC CC RC Q3 RC CC CP}
-    {CC RC CC T3 CC RC CC}
-    {D  D  D  CP D  D  D }
-    {CC RC CC T2 CC RC CC}
-    {CP CC RC Q2 RC CC RC}
-    {CC RC CC H1 CC RC RP}
-    {RC BT RC T1 RC BT RC}
-    {CC RC CC Q1 CC RC CC}
-    {RC CC RC CC CP CC RC}
-    {CC RC CC CP CC RC CC}
+    {CC RC CC E8 CC RC CC}
+    {RC CC CP E7 RC CC RC}
+    {CC RC CC E6 CC RC CC}
+    {RC BT RC E5 RC BT RC}
+    {RP RC CC T4 CC RC CC}
+    {RC CC RC T3 RC CC CP}
+    {CC RC CC H2 CC RC CC}
+    {D  CC CP CP CP CC D}
+    {CC RC CC H1 CC RC CC}
+    {CP CC RC T2 RC CC RC}
+    {CC RC CC T1 CC RC RP}
+    {RC BT RC E4 RC BT RC}
+    {CC RC CC E3 CC RC CC}
+    {RC CC RC E2 CP CC RC}
+    {CC RC CC E1 CC RC CC}
     {RC BP RC CC RC BP RC}
     {RP RC CC RC CC RC CC}
     {RC CC RC RP RC CC RC}
     {CC RC CP RC CC RC CC}
-    {D  D  D  D  D  D  D }
+    {D  D  D  D  D  D  D}
 }
 # The TC1 trim column (lvt 0.65/20), bottom to top: the bit of each device (MTR0-4), D the end
 # dummies (MTRD). Bit b has 2^b devices, mirrored about the middle row (bit 0).
@@ -62,8 +65,9 @@ array set U {
     RP {VBP VDD r1 r2}   RC {VBT VDD r1 r2}   CP {VBP VDD c1 c2}   CC {VBT VDD c1 c2}
     BP {VBP VDD b1 b2}   BT {VBT VDD b3 b4}
     H1 {VBP VDD ch {}}   H2 {VBP ch c1 c2}
-    Q1 {VBP VDD cq1 {}}  Q2 {VBP cq1 cq2 {}}  Q3 {VBP cq2 cq3 {}}  Q4 {VBP cq3 c1 c2}
     T1 {VBT VDD ct1 {}}  T2 {VBT ct1 ct2 {}}  T3 {VBT ct2 ct3 {}}  T4 {VBT ct3 c1 c2}
+    E1 {VBT VDD ce1 {}}  E2 {VBT ce1 ce2 {}}  E3 {VBT ce2 ce3 {}}  E4 {VBT ce3 ce4 {}}
+    E5 {VBT ce4 ce5 {}}  E6 {VBT ce5 ce6 {}}  E7 {VBT ce6 ce7 {}}  E8 {VBT ce7 c1 c2}
 }
 
 # Floorplan, in um (164 x 92):
@@ -175,11 +179,12 @@ proc dummy {name k} {
 # A unit's drain joins its cascode's source on metal1 (the bridge); the bridges of one node (r1, c1,
 # b1, b3) join on a spine, since the schematic gives each output one node under its cascodes.
 # Spines at x0 + SLOT: over the unit column the gates (VBP, VBT), the unit drains (r1, c1, b1, b3)
-# and in the middle column the series stacks' inner nodes (ch, cq1-3, ct1-3) as short segments in
+# and in the middle column the series stacks' inner nodes (ch, ct1-3, ce1-7) as short segments in
 # three slots; VCAS over the cascode column; the cascode drains (r2, c2, b2, b4), which EN swings
 # by up to 0.7 V, at the right of the cascode column, so that no stub of theirs crosses a bias
 # line and VBP, VBT, VCAS have no moving neighbour within 1.6 um.
-array set SLOT {b1 -3.6 ch -3.6 b3 -2.8 cq1 -2.8 cq2 -2.8 cq3 -2.8 ct1 -2.0 ct2 -2.0 ct3 -2.0
+array set SLOT {b1 -3.6 ch -3.6 b3 -2.8 ce1 -2.8 ce2 -2.8 ce3 -2.8 ce4 -2.8 ce5 -2.8 ce6 -2.8 ce7 -2.8
+                ct1 -2.0 ct2 -2.0 ct3 -2.0
                 r1 -1.2 VBP 0.4 VBT 1.2 c1 2.8 VCAS 6.2 r2 8.6 c2 9.4 b2 10.2 b4 11.0}
 set PITCH 15.6
 # keep NET Y: the lowest tap of NET in this column (rows run bottom up: the first one is kept)

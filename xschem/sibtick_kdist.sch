@@ -523,7 +523,7 @@ C {devices/lab_pin.sym} 400 870 0 1 {name=l213 lab=b4}
 C {devices/lab_pin.sym} 360 900 0 0 {name=l214 lab=ENB}
 C {devices/lab_pin.sym} 400 930 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 400 900 0 1 {name=l216 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=MUD W=2 L=8 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=MUD W=2 L=8 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 920 130 0 1 {name=l219 lab=VDD}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l220 lab=VDD}
 T {MUD: dummy units, every terminal on VDD:} 860 145 0 0 0.18 0.18 {}
 T {the unit array's end rows (2 x 7) and its} 860 159 0 0 0.18 0.18 {}
-T {6 spare positions (middle row)} 860 173 0 0 0.18 0.18 {}
+T {2 spare positions (middle row)} 860 173 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 250 0 0 {name=MTRD W=0.65 L=20 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -553,5 +553,5 @@ C {devices/lab_pin.sym} 360 550 0 0 {name=l226 lab=VDD}
 C {devices/lab_pin.sym} 400 580 0 1 {name=l227 lab=VDD}
 C {devices/lab_pin.sym} 400 550 0 1 {name=l228 lab=VDD}
 T {MKD: dummy cascodes, every terminal on VDD:} 340 595 0 0 0.18 0.18 {}
-T {end rows (2 x 7), beside the 7 inner stack} 340 609 0 0 0.18 0.18 {}
-T {units and the 6 spare units} 340 623 0 0 0.18 0.18 {}
+T {end rows (2 x 7), beside the 11 inner stack} 340 609 0 0 0.18 0.18 {}
+T {units and the 2 spare units} 340 623 0 0 0.18 0.18 {}
