@@ -209,8 +209,9 @@ the first cut's R0 had two heads where the cell has four, and its TC was 0.11% o
 first cut's kdist_en held IC at 0.3 V (8.9 / 8.8 / 8.8 ns); it now runs the real front end behind
 IC (the review's DR13: failure 18 of the front end).
 
-Mismatch, kdist_temp at tt, 10 samples: drift_pct 0.065..0.137% (TC codes fixed), ratio_27 sigma
-0.27%, I_R sigma 0.35 uA. Supply, kdist_temp at tt: ratio_27 0.99889 at 1.62 V and at 1.98 V.
+Mismatch, kdist_temp at tt, 10 samples (refitted kdist, TC codes fixed at 16 / 4, 2026-12-22):
+drift_pct 0.061..0.130% (stretch row bias_ratio_drift_mismatch: 0.5%), ratio_27 sigma 0.35%, I_R
+sigma 0.33 uA (the first cut: 0.065..0.137%, 0.27%, 0.35 uA). Supply, kdist_temp at tt: ratio_27 0.99889 at 1.62 V and at 1.98 V.
 
 Crossings run once (bench, corner, --at): gen_start at ss_cold --at temp=125: i_min 1.44 uA;
 gen_start at ff_hot --at vdd=1.62: 1.85 uA; gen_loop at ff_hot --at vdd=1.62: pm 87.2 / 83.6 deg,
@@ -935,6 +936,13 @@ Benches: int_loop (.ac, phase margin), int_xfer (preset, transfer, lock-point of
 | vco_floor | f_floor_mhz | 18.3 | 11.4 | 29.2 |
 | vco_floor | t_first_ns (first CK64 edge after EN) | 78.6 | 134.1 | 45.3 |
 | vco_floor | i_off_ua (EN low) | 0.03 | 0.02 | 0.18 |
+
+With the core's wire loads in these benches too (spice/sibtick_wires.spice: VCTRL, IVCO, CK64, VR,
+VC and the phases; int_xfer's phase loads now the wires plus the other cells' inputs), reruns of
+2026-12-22 moved no figure of the table by more than its last digit but these: vco_floor
+t_first_ns 80.8 / 137.5 / 46.1, int_loop pm_deg 81.3 / 86.7 / 79.7 (unchanged), int_xfer vos30 /
+vos64 / vos125 +0.16 / +0.12 / -0.19 mV at tt, +0.13 / +0.12 / +0.22 at ss_cold, -0.03 / -0.08 /
+-0.16 at ff_hot, vco_tune i_lock_ua 60.1 / 48.8 / 73.8.
 
 The int rows are the second cut's, run on 2026-12-22 with C_INT 12.4 um (int_loop; int_xfer, whose phases come from
 sibtick_phase on transistors, 18 frames at each CK64). int_xfer at ff, 1.98 V, -40 C (`--at
