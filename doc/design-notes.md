@@ -602,7 +602,10 @@ count that steps on the rising edges that leave an odd state; all 8 codes lie on
     frame-averaged I_C/I_R took 400 ns to settle within 0.05% (row bias_en_settle: 300 ns). Fix:
     PHI_CHB set high while EN is low (dump path open at EN), on a set-reset flip-flop equal to
     PHI_CH's: IC 0.555 V by the first edge (0.609 V at most, in the break-before-make gap at the
-    close), VBP and VBT 0.007 and 0.015 mV, settled in 36 ns.
+    close), VBP and VBT 0.007 and 0.015 mV, settled in 36 ns. In the whole loop at ss_cold (loop bench,
+    typical code 177, one run with the second-cut front end and the refitted kdist, TC codes of
+    the fixture, 15 / 4): settle 0.768 us (the first cut's CI run 0.921 us), 24.624 MHz, lock
+    error 0.086 mV, 263 uW.
 19. **A step of C0 read as zero (scripts/c0step.tcl, first version).** The c0 bench writes C with
     six significant digits, so 6669.00 fF comes out as 6669, an integer to Tcl's expr: the step
     (6679 - 6669)/6669 read 0 at code 203 (ss_cold, 125 C). Fix: double(); a test with integer C

@@ -22,6 +22,6 @@ covers it, or its pending row in `signoff/pending`.
 | R2-3 EN falling during the search can leave a wrong code with DONE high | The plan holds CODE across EN but says nothing of a search in progress | Rule for the SAR (not built): EN falling while DONE is low aborts the search; when EN rises, wait for lock and restart from the MSB; CODE is held across EN only after DONE | Not built: pending row `cal_en_abort` (logic bench) |
 | R2-4 Drift and supply rows test slow and fast parts at a code they never use | Both benches used the typical code at every corner, where the off-state share (with its own TC) differs from a trimmed part's | The drift and supply decks first find the code that gives 32 MHz at 27 C (or 1.80 V) at the corner, and hold it through the sweep; TC codes stay at the typical optimum | Rows `drift` and `supply` at every corner. The c0 bench shows the case's size: C at code 0 moves +0.29% from 27 to 125 C, at code 178 +0.13%, at code 511 -0.01% (tt) |
 | DR12 The charge-window bench loads the phase wires lighter than the core | rc_window and phase_timing put 5 fF on PHI_CH and PHI_CHB (core 10 fF) and 20 fF on IC, where kdist's I_C output alone is 94 fF; with the loop's loads the first cut's window read -53.8 / -77.8 / -42.3 ps (tt / ss_cold / ff_hot, row +-50 ps) | One include of wire loads (spice/sibtick_wires.spice) for the core and every block bench; IC and IR fed through a copy of kdist's output stage (benches/kdist_out.spice, its capacitance checked against kdist_rout's cout_ic_ff); in sibtick_rc the dump resistor a copy of R0, a cross-coupled NOR pair driving the steering switches (break before make), an IC dummy; PHI_CH and PHI_CHB on equal dfbbp_1 with equal loads | Project row `rc_window` at every corner (+20.0 / +10.9 / +1.6 ps at lock), phase_timing's `win_ps` (-1.5 / -1.6 / -0.9 ps) and rows `phase_*`; design notes, front end, failures 16-17. The window's term that follows I_C/I_R through IC's capacitance: pending item `dump_level` |
-| DR13 No path for I_C after EN | The phase logic reset PHI_CH and PHI_CHB low: IC rose to 0.98 V before the first PHI_CHB edge at ss_cold, the bias lines moved 16-17 mV, and kdist_en, with IC on a source, could not see it | PHI_CHB set high while EN is low (rtl/sibtick_phase.sv, on a set-reset flip-flop equal to PHI_CH's); kdist_en runs with sibtick_rc, sibtick_c0 and sibtick_phase behind IC | Project row `bias_en_settle` (kdist_en with the real front end: 34 / 36 / 36 ns; the first cut's logic read 400 ns at ss_cold) and kdist_en's `ic_max_en_v`, `dvbp_mv`, `dvbt_mv`; tests/phase.test (PHI_CHB high while EN is low); design notes, front end, failure 18 |
+| DR13 No path for I_C after EN | The phase logic reset PHI_CH and PHI_CHB low: IC rose to 0.98 V before the first PHI_CHB edge at ss_cold, the bias lines moved 16-17 mV, and kdist_en, with IC on a source, could not see it | PHI_CHB set high while EN is low (rtl/sibtick_phase.sv, on a set-reset flip-flop equal to PHI_CH's); kdist_en runs with sibtick_rc, sibtick_c0 and sibtick_phase behind IC | Project row `bias_en_settle` (kdist_en with the real front end: 34 / 36 / 36 ns; the first cut's logic read 400 ns at ss_cold) and kdist_en's `ic_max_en_v`, `dvbp_mv`, `dvbt_mv`; row `settle` at ss_cold (one loop run with the second-cut front end: 0.768 us, first cut 0.921 us); tests/phase.test (PHI_CHB high while EN is low); design notes, front end, failure 18 |
 | DR14 C0's step under mismatch and at every corner | The 0.2% step was judged at tt only (ss_cold 0.218%), and no bench ran C0 with mismatch | c0 bench measures one front end code by code (one draw a sample) and writes its C0 table; scripts/c0step.tcl gives the largest and smallest step and their codes (tests/c0step.test) | Project rows `c0_step` at every corner (met at tt and ff_hot; unmet at ss_cold, 0.217%: pending `sibtick:spec:c0_step` with the range-against-step analysis and three attempts) and `c0_step_mismatch` (20 samples at tt: 0.1992% at most, met); design notes, front end, "C0's step at the slow corner" |
 | DR15 The fast corner's rise above 85 C | ff_hot's code 415 rose 0.30% from 85 to 125 C against C0's sign; the pending C0 term, fitted at the typical code, would have pushed it further | Block runs at 85 and 125 C: leakage off VC and the plates is small and of the other sign; causes are the fit's curvature, its one-segment R0 and the window term through IC; gen_temp and kdist_temp take sibtick_rc's R0, the K-fit takes each corner's C0(T) at its own code and the window term, kdist refitted (9.5 / 58.375 units, TC1 16, TC2 4) | Project rows `bias_ratio_drift`, `bias_ratio_typ` (kdist_temp), tests/kfit.test (per-corner C0, the window term, the refit runs); whole-loop check at ff_hot 85 / 125 C: +0.275% (design notes, bias blocks, DR15); the loop's own share (+0.08%, the integrator's lock point) goes with DR19; `drift` row at every corner once the whole-loop decks take the new TC1 code (pending `loop_tc_codes`) |
