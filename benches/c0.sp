@@ -136,5 +136,6 @@ while j < 512
 end
 print c0_pf cfull_pf c178_pf step_max_pct step_min_pct step_lsb_ff off_share_pct u_ff sum_err_pct
 print r0_kohm r0_27_kohm f_code0_mhz f_full_mhz code_32mhz
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

@@ -71,5 +71,6 @@ let ugf_ctat_khz = ugf_ctat_hz/1e3
 meas ac phase_ctat_deg find tph when tmag=1 fall=1
 let pm_ctat_deg = 180 + phase_ctat_deg
 print ugf_ctat_khz pm_ctat_deg
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

@@ -55,5 +55,6 @@ if tt_s > tp_s
   let t_start_us = tt_s*1e6
 end
 print t_start_us
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

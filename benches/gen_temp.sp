@@ -59,5 +59,6 @@ while c < 8
   let c = c + 1
 end
 echo "gen_temp table written: gen_temp.txt"
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

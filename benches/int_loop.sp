@@ -94,5 +94,6 @@ echo "t0_db = $&t0_db"
 echo "beta = $&beta"
 echo "gm_us = $&gm_us"
 echo "ci_ff = $&ci_ff"
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

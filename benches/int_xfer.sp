@@ -141,5 +141,6 @@ foreach fck 30 64 125
 end
 let vos_max_mv = abs($vmx)
 echo "vos_max_mv = $&vos_max_mv"
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

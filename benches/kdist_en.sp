@@ -53,5 +53,6 @@ meas tran ib_int_ua find ib_ua at=2.99u
 meas tran ib_v2i_ua find iv_ua at=2.99u
 meas tran ir_end_ua find ir_ua at=2.99u
 meas tran ic_end_ua find ic_ua at=2.99u
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

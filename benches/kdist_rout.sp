@@ -39,5 +39,6 @@ let dir = (ir_06v_ua/ir_0v_ua - 1)*100
 let dic = (ic_06v_ua/ic_0v_ua - 1)*100
 echo "dir_pct = $&dir"
 echo "dic_pct = $&dic"
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

@@ -44,5 +44,6 @@ meas dc vr_27_v find v(vr) at=27
 meas dc vr_125_v find v(vr) at=125
 meas dc ib_int_27_v find v(ibi) at=27
 meas dc ib_v2i_27_v find v(ibv) at=27
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

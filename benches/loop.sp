@@ -22,4 +22,5 @@ let psup = -v(vdd) * i(vsup)
 meas tran pavg avg psup from=3.1u to=4.1u
 let power_uw = pavg * 1e6
 print power_uw
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc

@@ -15,7 +15,7 @@
 * at lock by up to 0.07%. Gear integration at reltol 1e-4 with steps of at most 0.1 ns (tran 0.1n
 * in the decks) halves that noise (sigma 0.005% a frame at tt). The runs are in the design notes
 * (the whole loop, failures 1 and 2).
-.option reltol=1e-4 method=gear
+.option reltol=2e-4 vntol=1e-5 abstol=1e-11 method=gear noopiter klu
 
 .func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}
 .param code = 177 code2 = code tcode = 1 tc1 = 15 tc2 = 4 ten = 100n

@@ -153,5 +153,6 @@ end
 print ch_t_64 ch_err_ps_64 chb_ps_64 dsch_t_64 int_t_64 gap_ch_t_64 gap_dsch_t_64 clk_duty_pct_64 cross_v_64 glitches_64
 print ch_t_125 ch_err_ps_125 chb_ps_125 dsch_t_125 int_t_125 gap_ch_t_125 gap_dsch_t_125 clk_duty_pct_125 cross_v_125 glitches_125
 print ch_t_125s ch_err_ps_125s chb_ps_125s dsch_t_125s int_t_125s gap_ch_t_125s gap_dsch_t_125s clk_duty_pct_125s cross_v_125s glitches_125s
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

@@ -58,5 +58,6 @@ foreach k 2 3 4
 end
 let mem_tie_ppm = 1e6*mt
 print vc_clear_v mem_tie_ppm
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

@@ -153,5 +153,6 @@ let tq = 8.333e-9
 let pc = v(vcc)
 let res0_ppm = 1e6*abs(pc[mean(t lt (10e-9 + 9.45*tq))*nb]/pc[mean(t lt (10e-9 + 7*tq))*nb])
 print win_ps win_lock_ps win_rc_lock_ps win_slope_ps_v vc_end_v vr_v ped_uv ic_max_v ic_min_v res511_ppm res0_ppm
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

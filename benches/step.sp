@@ -1,17 +1,21 @@
-* step - stability of the frequency-locked loop: C0 code steps 2.0 us after EN (t = 2.1 us)
+* step - stability of the frequency-locked loop: one whole-loop run with a C0 code step once the
+* first lock holds
 *
-* Two whole-loop runs: typical -> typical + 32 (177 -> 209) and 448 -> 480, the highest loop
-* gain. scripts/freq.tcl prints overshoot_pct of the per-frame frequency against the mean of the
-* last 4 frames, as % of the step, one value a run, each with its proof of lock at the end.
+* The step command bench (scripts/loopruns.tcl) runs this deck twice side by side, typical ->
+* typical + 32 (177 -> 209) and 448 -> 480, the highest loop gain (code and code2 set after it).
+* The code steps at tcode = 1.3 us, 1.2 us after EN: the first lock holds by then at every corner,
+* and at ss_cold's code 480 (240 ns frames) 11 frames follow before the end of the 4 us run, 3 to
+* settle and the 8 of the lock proof (the design review, DR11). The deck writes the code on the
+* CODE pins as the vector code; scripts/freq.tcl -step reads the step time from it, so tcode
+* below is its one source. freq.tcl prints overshoot_pct of the per-frame frequency against the
+* mean of the last 4 frames, as % of the step, with its proof of lock at the end.
 
 .include loop_fixture.spice
-.param tcode = 2.1u
+.param tcode = 1.3u
 
 .control
 save v(clk_out) v(xcore.phi_ch) v(xcore.phi_int) v(xcore.vc) v(xcore.vr) v(xcore.vctrl) v(en) v(vdd)
-alterparam code = 177
-alterparam code2 = 209
-reset
+save v(cb8) v(cb7) v(cb6) v(cb5) v(cb4) v(cb3) v(cb2) v(cb1) v(cb0)
 tran 0.1n 4.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
@@ -21,19 +25,7 @@ let vr = v(xcore.vr)
 let vctrl = v(xcore.vctrl)
 let en = v(en)
 let vsup = v(vdd)
-write step_typ.raw clk ch int vc vr vctrl en vsup
-destroy all
-alterparam code = 448
-alterparam code2 = 480
-reset
-tran 0.1n 4.1u
-let clk = v(clk_out)
-let ch = v(xcore.phi_ch)
-let int = v(xcore.phi_int)
-let vc = v(xcore.vc)
-let vr = v(xcore.vr)
-let vctrl = v(xcore.vctrl)
-let en = v(en)
-let vsup = v(vdd)
-write step_high.raw clk ch int vc vr vctrl en vsup
+let code = (256 * v(cb8) + 128 * v(cb7) + 64 * v(cb6) + 32 * v(cb5) + 16 * v(cb4) + 8 * v(cb3) + 4 * v(cb2) + 2 * v(cb1) + v(cb0)) / v(vdd)
+write step.raw clk ch int vc vr vctrl en vsup code
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc

@@ -27,5 +27,6 @@ let i_off_ua = -ioff*1e6
 echo "t_first_ns = $&t_first_ns"
 echo "f_floor_mhz = $&f_floor_mhz"
 echo "i_off_ua = $&i_off_ua"
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

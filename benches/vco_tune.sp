@@ -78,5 +78,6 @@ while m < 3
 end
 let ftyp_mhz = ftyp/1e6
 echo "f_typ_mhz = $&ftyp_mhz"
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

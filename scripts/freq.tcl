@@ -16,10 +16,14 @@
 #   settle    from EN's 50% crossing to the end of the last f_frame outside +-0.2% of final;
 #   overshoot after a code step at time T: the largest excursion of f_frame beyond the mean of the
 #             last 4 frames, as % of the step (that mean less the mean of the 4 frames before T).
+#             On the command line T is read from the run itself: the step deck writes the code on
+#             the CODE pins as the vector v(code), and T is where it crosses halfway from its first
+#             value to its last (it must step once, by a code or more), so the deck's step time is
+#             its only source.
 #
 # Command line (prints "name = value" lines, exits 1 with a reason on stderr on any failure):
-#   tclsh freq.tcl ?-name f_mhz? ?-settle? ?-verr? ?-step T? ?-clamps {LO HI}? FILE.raw
-# As a library: source it and call freq::measure.
+#   tclsh freq.tcl ?-name f_mhz? ?-settle? ?-verr? ?-step? ?-clamps {LO HI}? FILE.raw
+# As a library: source it and call freq::measure (-step T) and freq::step_time.
 
 namespace eval freq {
     variable lock_spread 5e-4   ;# last 8 f_frame: (max - min) / final
@@ -333,25 +337,46 @@ proc freq::measure {raw args} {
     return $result
 }
 
+# The time at which the run's code (vector v(code)) steps: its one crossing halfway from its first
+# value to its last. Fails if the code moves by less than one code or crosses more than once.
+proc freq::step_time {raw} {
+    set t [vector $raw time]
+    set code [vector $raw v(code)]
+    set c0 [lindex $code 0]
+    set c1 [lindex $code end]
+    if {abs($c1 - $c0) < 0.5} {
+        error [format "the code does not step (%.3f to %.3f)" $c0 $c1]
+    }
+    set mid [expr {($c0 + $c1) / 2.0}]
+    set up [crossings $t $code $mid rise]
+    set down [crossings $t $code $mid fall]
+    set all [concat $up $down]
+    if {[llength $all] != 1} { error "the code crosses halfway [llength $all] times, once expected" }
+    return [lindex $all 0]
+}
+
 # ---------------------------------------------------------------- command line
 
 proc freq::main {argv} {
     set name f_mhz
     set opts {}
     set print {}
+    set step 0
     while {[llength $argv] > 1} {
         set argv [lassign $argv word]
         switch -- $word {
             -name   { set argv [lassign $argv name] }
             -settle { lappend print settle_us }
             -verr   { lappend print verr_mv }
-            -step   { set argv [lassign $argv ts]; dict set opts -step $ts; lappend print overshoot_pct }
+            -step   { set step 1; lappend print overshoot_pct }
             -clamps { set argv [lassign $argv cl]; dict set opts -clamps $cl }
             default { error "unknown option $word" }
         }
     }
     if {[llength $argv] != 1} { error "usage: freq.tcl ?options? FILE.raw" }
-    set r [measure [read_raw [lindex $argv 0]] {*}$opts]
+    set raw [read_raw [lindex $argv 0]]
+    if {$step} { dict set opts -step [step_time $raw] }
+    set r [measure $raw {*}$opts]
     puts [format "%s = %.6f" $name [dict get $r f_mhz]]
     foreach key $print { puts [format "%s = %.6g" $key [dict get $r $key]] }
 }

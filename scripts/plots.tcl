@@ -5,7 +5,8 @@
 #
 # RUNDIR is the folder that `signoff run signoff/sibtick.toml` (or `signoff sim`) leaves its bench
 # runs in (build/signoff/sibtick/spec or build/signoff/sibtick.sim.BENCH/spec), holding
-# loop/CORNER/loop.raw and drift/CORNER/drift_T.raw. Writes OUTDIR/settling.mvg (f_frame from EN,
+# loop/CORNER/loop.raw and drift/CORNER/LABEL/trimmed.raw (LABEL tm40, t0, t27, t85, t125: the
+# drift bench's runs, scripts/loopruns.tcl). Writes OUTDIR/settling.mvg (f_frame from EN,
 # typical code, each corner) and OUTDIR/drift.mvg (frequency against temperature at each corner's
 # 32 MHz code, as % from 27 C). Every point is measured by scripts/freq.tcl, with its lock proof
 # for the drift points. `make plots` turns them into the PNG files under doc/img
@@ -129,8 +130,8 @@ proc plots::drift {rundir outdir} {
     set series {}
     foreach corner {tt ss_cold ff_hot} {
         set f {}
-        foreach t {-40 0 27 85 125} {
-            set r [freq::measure [freq::read_raw [file join $rundir drift $corner drift_$t.raw]]]
+        foreach t {-40 0 27 85 125} label {tm40 t0 t27 t85 t125} {
+            set r [freq::measure [freq::read_raw [file join $rundir drift $corner $label trimmed.raw]]]
             dict set f $t [dict get $r f_mhz]
         }
         set pts {}

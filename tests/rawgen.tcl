@@ -16,10 +16,14 @@
 #   verr K V                V_C - V_R = V volts in frame K (counted from 0; default 0)
 #   vctrl V                 VCTRL level (default 0.9 V)
 #   vsup V                  supply (default 1.8 V)
+#   codestep T C0 C1        a vector v(code) (the code on the CODE pins): C0, then C1 from T on
+#                           (a 100 ps edge); without this line the file has no v(code)
 #   invert                  CLK_OUT inverted (its rising edges move to the start of s = 0, 2, 4, 6)
 #   duty D                  CLK_OUT high for D of its period (default 0.5)
 #   format ascii|binary     (default binary)
 #   truncate N              cut the last N bytes off the file
+#   garble                  (ascii) the first data value of point 3 becomes "0.45e-x"
+#   missing                 no file is written (a run that died before its write)
 #   args ...                options for the script under test
 #   expect NAME VALUE TOL   the script must print NAME within TOL of VALUE
 #   fails PATTERN           the script must fail with a message matching PATTERN (a regexp)
@@ -30,7 +34,7 @@ namespace eval rawgen {}
 
 proc rawgen::parse {path} {
     set case [dict create en 100e-9 frames {} verr {} vctrl 0.9 vsup 1.8 invert 0 duty 0.5 \
-                  format binary truncate 0 args {} expect {} fails {} runs {}]
+                  format binary truncate 0 args {} expect {} fails {} runs {} codestep {} garble 0 missing 0]
     set f [open $path]
     set lines [split [read $f] \n]
     close $f
@@ -60,10 +64,13 @@ proc rawgen::parse {path} {
             verr     { dict set case verr [lindex $rest 0] [lindex $rest 1] }
             vctrl    { dict set case vctrl [lindex $rest 0] }
             vsup     { dict set case vsup [lindex $rest 0] }
+            codestep { dict set case codestep $rest }
             invert   { dict set case invert 1 }
             duty     { dict set case duty [lindex $rest 0] }
             format   { dict set case format [lindex $rest 0] }
             truncate { dict set case truncate [lindex $rest 0] }
+            garble   { dict set case garble 1 }
+            missing  { dict set case missing 1 }
             args     { dict set case args [lrange $line 1 end] }
             expect   { dict lappend case expect $rest }
             fails    { dict set case fails [string trim [string range $line 5 end]] }
@@ -90,6 +97,7 @@ proc rawgen::pwl {transitions t} {
 }
 
 proc rawgen::write {case path} {
+    if {[dict get $case missing]} { file delete -force $path; return }
     set en [dict get $case en]
     set vsup [dict get $case vsup]
     set frames [dict get $case frames]
@@ -148,13 +156,25 @@ proc rawgen::write {case path} {
     set verr [dict get $case verr]
     set en_tr [list [list $en $vsup]]
     set cols {time v(clk) v(ch) v(int) v(vc) v(vr) v(vctrl) v(en) v(vsup)}
+    set codestep [dict get $case codestep]
+    if {[llength $codestep]} {
+        lassign $codestep t_code c0 c1
+        lappend cols v(code)
+        lappend times $t_code [expr {$t_code + 100e-12}]
+        set times [lsort -real -unique $times]
+    }
     set rows {}
     foreach x $times {
         set kk -1
         foreach fs $frame_start { if {$x >= $fs} { incr kk } }
         set d [expr {[dict exists $verr $kk] ? [dict get $verr $kk] : 0.0}]
-        lappend rows [list $x [pwl $clk $x] [pwl $ch $x] [pwl $int $x] [expr {0.45 + $d}] 0.45 \
-                          [dict get $case vctrl] [pwl $en_tr $x] $vsup]
+        set row [list $x [pwl $clk $x] [pwl $ch $x] [pwl $int $x] [expr {0.45 + $d}] 0.45 \
+                     [dict get $case vctrl] [pwl $en_tr $x] $vsup]
+        if {[llength $codestep]} {
+            set c [expr {$x <= $t_code ? $c0 : ($x >= $t_code + 100e-12 ? $c1 : $c0 + ($c1 - $c0) * ($x - $t_code) / 100e-12)}]
+            lappend row $c
+        }
+        lappend rows $row
     }
     set f [open $path wb]
     puts -nonewline $f "Title: synthetic whole-loop run\nDate: none\nPlotname: Transient Analysis\n"
@@ -166,7 +186,15 @@ proc rawgen::write {case path} {
         set p 0
         foreach r $rows {
             puts -nonewline $f " $p"
-            foreach v $r { puts -nonewline $f [format "\t%.15e\n" $v] }
+            set first 1
+            foreach v $r {
+                if {$p == 3 && $first && [dict get $case garble]} {
+                    puts -nonewline $f "\t0.45e-x\n"
+                } else {
+                    puts -nonewline $f [format "\t%.15e\n" $v]
+                }
+                set first 0
+            }
             puts -nonewline $f "\n"
             incr p
         }

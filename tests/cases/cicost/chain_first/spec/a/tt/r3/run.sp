@@ -1,0 +1,5 @@
+* whole loop
+xcore a b sibtick_core
+.control
+tran 0.2n 1u
+.endc

@@ -1,0 +1,3 @@
+* a whole-loop fixture: the core instantiated as the real fixture does
+xcore vdd 0 en tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 tc2_2 tc2_1 tc2_0
++ cb8 cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 clk_out sibtick_core

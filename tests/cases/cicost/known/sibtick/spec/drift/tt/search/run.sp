@@ -1,0 +1,1 @@
+.include ../../../../../benches/trim_search.sp

@@ -1,0 +1,1 @@
+.include ../../../../../benches/trimmed.sp

@@ -78,7 +78,8 @@ that failed stands in `signoff/pending`.
 ## Set-up
 
 Run the main job, the locked loop at the typical corner (prints frequency, settling time, lock
-error and power; about 5.5 minutes on one thread):
+error and power; 6.5 minutes of one thread on the design machine, 2026-12-22; the design notes,
+"Run time and CI", give the cost of every whole-loop run):
 
     make loop
 
@@ -88,4 +89,7 @@ Run the tests (the scripts' tests, then `signoff run` on each configuration in `
 
 `make` alone builds every generated view (netlists, synthesized logic); `make plots` draws the
 datasheet's curves from the runs that `make test` leaves (needs ImageMagick's `convert`; not part
-of CI). CI runs `bash .ci/run`, which installs what it uses, builds, and runs `make test`.
+of CI). CI runs `bash .ci/run`, which installs what it uses, builds, runs `make test`, and then
+prints its cost from the runs that signoff leaves (`scripts/cicost.tcl`): wall time, ngspice CPU
+time, the whole-loop transient it simulated (at most 190 us) and its longest chain of whole-loop
+runs in series (at most two).
