@@ -15,9 +15,10 @@
 #             fails.
 #   settle    from EN's 50% crossing to the end of the last f_frame outside +-0.2% of final;
 #   overshoot after a code step at time T: the largest excursion of f_frame beyond the mean of the
-#             last 4 frames, as % of the step (that mean less the mean of the 4 frames before T).
+#             last 4 frames, as % of the step (that mean less the f_frame of the last frame that
+#             ends before T; 4 frames at least must come before T, and 8 after it).
 #             On the command line T is read from the run itself: the step deck writes the code on
-#             the CODE pins as the vector v(code), and T is where it crosses halfway from its first
+#             the CODE pins as the vector code, and T is where it crosses halfway from its first
 #             value to its last (it must step once, by a code or more), so the deck's step time is
 #             its only source.
 #
@@ -320,7 +321,10 @@ proc freq::measure {raw args} {
         if {[llength $before] < 4 || [llength $after] < 8} {
             error "the step at $ts s leaves [llength $before] frames before and [llength $after] after"
         }
-        set f0 [mean [lrange $before end-3 end]]
+        # The frame just before the step: an early step (the design review, DR11) comes while the
+        # loop still creeps toward its first lock, so a mean over earlier frames would shrink or
+        # swell the step.
+        set f0 [lindex $before end]
         set f1 [mean [lrange $after end-3 end]]
         set size [expr {$f1 - $f0}]
         if {abs($size) < 1e-3 * $f1} {
@@ -337,11 +341,12 @@ proc freq::measure {raw args} {
     return $result
 }
 
-# The time at which the run's code (vector v(code)) steps: its one crossing halfway from its first
+# The time at which the run's code (vector code, or v(code)) steps: its one crossing halfway from its first
 # value to its last. Fails if the code moves by less than one code or crosses more than once.
 proc freq::step_time {raw} {
     set t [vector $raw time]
-    set code [vector $raw v(code)]
+    # ngspice writes a vector computed from voltages with no unit as plain "code"
+    set code [vector $raw [expr {[dict exists $raw data code] ? "code" : "v(code)"}]]
     set c0 [lindex $code 0]
     set c1 [lindex $code end]
     if {abs($c1 - $c0) < 0.5} {

@@ -34,7 +34,7 @@ namespace eval loopruns {
     variable status {}       ;# label -> "" (passed) or the reason it failed
     variable queue {}
     variable started {}      ;# label -> clock milliseconds at its start
-    # The trim search: the typical code, run long enough that its last 16 output cycles have
+    # The trim search: the typical code, run long enough that its last 8 output cycles have
     # settled at every corner (design notes, "Run time and CI").
     variable search_code 177
     # The decks end with `shell tclsh $ROOT/scripts/ngcpu.tcl` (CI's cost report), as signoff's

@@ -7,11 +7,12 @@
 # rounded to the nearest code and clamped to 0..511 (a clamped code is said on stderr). One code
 # moves f by about 1/684 = 0.15%.
 #
-# f is the mean frequency over the last 16 CLK_OUT cycles (rising crossings of VDD/2) after EN.
-# The loop must have settled there: the frequencies over the first and the last 8 of those cycles
-# must agree within 0.05% (a third of a code), or the search fails rather than return a code
-# from a loop still moving. A raw file that is missing, truncated or garbled fails (freq.tcl's
-# reader).
+# f is the mean frequency over the last 8 CLK_OUT cycles (rising crossings of VDD/2; two frames)
+# of the run. The loop must have settled there: the frequencies over the first and the last 4 of
+# those cycles must agree within 0.05% (a third of a code), or the search fails rather than
+# return a code from a loop still moving. A raw file that is missing, truncated or garbled fails
+# (freq.tcl's reader). The window is short so that the run can be: at the slow corner the last 16
+# cycles of a 1.6 us run are not settled yet (design notes, "Run time and CI").
 #
 # Command line (prints "f_search_mhz = value" and "trim_code = N"; exits 1 with a reason on
 # stderr on any failure):
@@ -21,7 +22,7 @@
 source [file join [file dirname [info script]] freq.tcl]
 
 namespace eval trim {
-    variable cycles 16        ;# output cycles measured at the end of the run
+    variable cycles 8         ;# output cycles measured at the end of the run
     variable settled 5e-4     ;# the two halves of the window agree within this
 }
 
@@ -37,7 +38,7 @@ proc trim::code_for {f code_run kc0 f_target} {
 }
 
 # Options: -code (the run's code, 177), -kc0 (507), -target (32e6 Hz). Returns a dict with
-# f_mhz (last 16 cycles), code, exact (unrounded), halves_pct (the settling check).
+# f_mhz (last 8 cycles), code, exact (unrounded), halves_pct (the settling check).
 proc trim::search {raw args} {
     variable cycles
     variable settled

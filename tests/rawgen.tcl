@@ -16,8 +16,8 @@
 #   verr K V                V_C - V_R = V volts in frame K (counted from 0; default 0)
 #   vctrl V                 VCTRL level (default 0.9 V)
 #   vsup V                  supply (default 1.8 V)
-#   codestep T C0 C1        a vector v(code) (the code on the CODE pins): C0, then C1 from T on
-#                           (a 100 ps edge); without this line the file has no v(code)
+#   codestep T C0 C1        a vector code (the code on the CODE pins, named as ngspice writes it):
+#                           C0, then C1 from T on (a 100 ps edge); without this line there is none
 #   invert                  CLK_OUT inverted (its rising edges move to the start of s = 0, 2, 4, 6)
 #   duty D                  CLK_OUT high for D of its period (default 0.5)
 #   format ascii|binary     (default binary)
@@ -159,7 +159,7 @@ proc rawgen::write {case path} {
     set codestep [dict get $case codestep]
     if {[llength $codestep]} {
         lassign $codestep t_code c0 c1
-        lappend cols v(code)
+        lappend cols code
         lappend times $t_code [expr {$t_code + 100e-12}]
         set times [lsort -real -unique $times]
     }

@@ -32,7 +32,8 @@ of a modified copy of a deck, not kept.
    as the V_C error that one frame's 0.1% makes, and the trapezoidal rule rings on the switched
    capacitors. Fix: `.option reltol=1e-4 method=gear` and `tran 0.1n` in
    benches/loop_fixture.spice, which every whole-loop deck includes. Cost: Gear takes 15-30% more
-   time than trapezoidal (see "Run time and CI").
+   time than trapezoidal. Later, at half the cost and the same lock at every corner: Gear with
+   reltol 2e-4, vntol 1e-5, abstol 1e-11, noopiter and KLU, still tran 0.1n ("Run time and CI").
 3. **A code step written in mid-frame overshot 24%.** Step bench at tt, 177 -> 209 at 2.1 us:
    the step landed inside PHI_CH, so C0 grew while I_C was charging it (new units' plates jumping
    from floating to VSS); that frame's V_C read -29.6 mV where the step alone gives about -20 mV,
@@ -57,15 +58,37 @@ of a modified copy of a deck, not kept.
    also failed its lock proof. Cause: C_S/C_INT 1.35 chosen for eta ~0.8. Fix: C_INT 12.4 um
    (C_S/C_INT 1.03): the same step at tt now settles in one frame (ratio ~0.01, overshoot 0.02%),
    and the typical step 177 -> 209 settles with a ratio of +0.26 (g 0.74), no overshoot.
-6. **No lock proof after a step at ss_cold (open).** At ss_cold the step runs lock, but their
-   post fails: at code 480 a frame is 240 ns, and between the step (2.0 us after EN, the plan's
-   time) and the end of the run (4 us after EN) lie 7 frames after the one the step lands in,
-   while the proof needs the last 8 frames settled; at code 209 (171 ns frames) 11 are left, and
-   with a frame-to-frame error ratio of +0.22 the last 8 spread 0.071% (proof: 0.05%). No loop
-   gain makes the 448 -> 480 run pass, as 7 < 8. Read from the frames without the proof (CI run
-   of 2026-12-22, C_INT 12.4 um): 8.7% overshoot at 448 -> 480 (ratio -0.14), none at
-   177 -> 209. The row stands in the pending list; the plan's step time and the run length are
-   the levers, not the proof.
+6. **No lock proof after a step at ss_cold.** At ss_cold the step runs locked, but their post
+   failed: at code 480 a frame is 240 ns, and between the step (2.0 us after EN, the plan's first
+   time) and the end of the run (4 us after EN) lay 7 frames after the one the step lands in,
+   while the proof needs the last 8 frames settled; at code 209 (171 ns frames) 11 were left, and
+   with a frame-to-frame error ratio of +0.22 the last 8 spread 0.071% (proof: 0.05%). Read from
+   the frames without the proof (CI run of 2026-12-22, C_INT 12.4 um): 8.7% overshoot at
+   448 -> 480, none at 177 -> 209. Fix (the design review, DR11): the code steps 1.2 us after EN
+   (tcode = 1.3 us in benches/step.sp, the one place it is set: the post reads the step time
+   from the run's code vector). At ss_cold the 448 -> 480 step lands 2 ns into a frame; that frame
+   and two more settle and the 8 of the proof follow before the end of the run. Step bench at
+   ss_cold, 2026-12-22 (`signoff sim`, schematic, the chosen tolerances): 177 -> 209 0.040%,
+   448 -> 480 9.28%, each with its proof (row `stab_fll`: 20%).
+7. **The early step read against a loop still creeping.** With the step at 1.2 us after EN, the
+   first step run at ss_cold (448 -> 480) read 12.8%: the post took the step's starting frequency
+   as the mean of the 4 frames before it, and at ss_cold code 448 those run from 0.36 to 1.30 us,
+   while the loop still creeps toward its first lock (16.71, 17.19, 17.24, 17.26 MHz), so the mean
+   (17.10 MHz) shrank the step by 30%. Fix: the step starts from the last frame before it
+   (scripts/freq.tcl; test case step_creeping): 9.28%, the undershoot of 0.055 MHz against a step
+   of 0.59 MHz, as the frames show.
+8. **CI failed on a slower machine** (the design review, DR18). Cause: 182 us of whole-loop
+   transient at the first cut's tolerances, drift and supply decks of six and four runs in series,
+   and signoff's default 30 min time-out. Fix: tolerances at half the cost, command benches that
+   run side by side (no more than two runs in series), a shorter trim search, time-outs of six
+   times each bench's own run time, and CI's cost printed and held to its budget ("Run time and
+   CI").
+9. **A trim search too short for its window.** A 1.5 us search run with the first cut's 16-cycle
+   window (scripts/trim.tcl) was not settled at the slow corner: at ss, 27 C, the halves of the
+   last 16 cycles differed by more than 0.05% until 2.0 us, and a 1.4 us run at tt found code 176
+   where the first cut found 177. Cause: the loop's slow tail after its first lock ("Run time and
+   CI"). Fix: the last 8 cycles (two frames), a run of 1.6 us: the first cut's code at every
+   corner.
 
 ### Whole-loop figures
 
@@ -83,7 +106,7 @@ Every frequency carries its lock proof.
 | bracket | f_full_mhz at -40 / 125 C | `bracket_full` <= 30.4 MHz | - | 16.142 / 16.185 | 29.661 / 29.876 |
 | drift | drift_pct, -40..125 C at the corner's 32 MHz code | `drift` <= 0.8% | 0.069 (code 177) | 0.207 (code 19) | 0.394 (code 415) |
 | supply | dvdd_pct, 1.62 / 1.98 V against 1.80 V, 27 C | `supply` <= 0.25% | 0.043 | 0.078 (code 19) | 0.011 (code 415) |
-| step | overshoot_pct, 177 -> 209 / 448 -> 480 | `stab_fll` <= 20% | 0.013 / 0.022 | no value (open, failure 6) | 0.060 / 0.033 |
+| step | overshoot_pct, 177 -> 209 / 448 -> 480 | `stab_fll` <= 20% | 0.013 / 0.022 | 0.040 / 9.28 (step 1.2 us after EN, `signoff sim` of 2026-12-22; failures 6, 7) | 0.060 / 0.033 |
 
 Drift at each temperature (MHz, -40 / 0 / 27 / 85 / 125 C): tt 31.982 / 31.995 / 31.985 / 31.963 /
 31.991; ss_cold 32.740 / 32.739 / 32.716 / 32.656 / 32.649; ff_hot 32.582 / 32.618 / 32.626 /
@@ -122,26 +145,130 @@ last rows are at code 511, the step ends at 480).
 
 ### Run time and CI
 
-- One whole-loop run (loop bench at tt: 4.1 us of transient, Gear, reltol 1e-4, steps of at most
-  0.1 ns, one ngspice thread) took 5 min 30 s of wall and CPU time on this machine on 2026-12-22
-  (`make loop`, with two single-thread block runs beside it). The budget is 3 min: over by 80%.
-- What dominates: the number of time steps and the cost of each. The 0.1 ns step limit and
-  reltol 1e-4 are what the lock proof needs (failures 1 and 2), so a 4.1 us run takes at least
-  41,000 steps, each solving 2688 circuit equations with every MOS model evaluated. The phase
-  logic's share is large: run alone (CK64 from an inverter, its loads as capacitors) its second
-  cut costs 19 s a microsecond against 48 s for the whole loop (trapezoidal rule; front end,
-  below), and the second cut (180 transistors, from 293) saved 19% of the whole loop's time. Gear
-  adds 15-30% over the trapezoidal rule at the same step. The rest is spread over the analog
-  cells: C0's switch array (73 MOS instances, multiplicities up to 256) and its 515 MIM units,
-  the generator's and kdist's mirrors.
-- Whole-loop runs in CI: 47 transients (loop 3; bracket 8, two codes at four corner-temperature
-  pairs; drift 18, a 2.3 us run to find the corner's code and five temperatures at each of three
-  corners; supply 12, the same with three supplies; step 6), about 180 us of whole-loop
-  transient in all, plus the block benches.
-- CI's wall time (`bash .ci/run` on a clean clone, empty HOME, 2026-12-22): 33 min, of which
-  `signoff run` took 2002 s for the spec rows, running its benches in parallel on the machine's
-  8 cores; the drift decks (six runs in sequence, about 30 min each under that load) set the
-  length. Near the 30 min aimed at; the 120 min limit has a wide margin.
+The first cut's CI (2026-12-22) ran 47 whole-loop transients, 181.9 us of whole-loop transient
+in all (loop 3 x 4.1 us; bracket 8 x 4.1, two codes in series at four corner-temperature pairs;
+drift 3 x (2.3 + 5 x 4.1) in series; supply 3 x (2.3 + 3 x 4.1) in series; step 6 x 4.1), and took
+33 min on one machine (`signoff run` 2002 s for the spec rows, benches in parallel on 8 cores;
+the drift decks, six runs in series, set the length). On a machine of the same kind about 2.7
+times slower a thread, with seven runs beside each, a 4.1 us run took about 28 min: the loop at
+ff_hot and the bracket runs passed signoff's 30 min time-out, and the drift deck could not finish
+within its 40 (the design review, DR18). CI may also get 2 cores. So: cheaper runs, no bench with
+more than two whole-loop runs in series, time-outs with a margin of six, and CI's cost printed
+and held to a budget.
+
+**What a whole-loop run costs.** Device evaluation dominates. rusage of the present tt run
+(4.1 us, first cut's tolerances): 81,504 time points (18,410 of them rejected), 3.75 Newton
+iterations a point, 2688 equations; matrix load (device evaluation) 74% of the analysis time,
+factoring 8-11%, solving 3-4%, truncation-error control 3%. The error control, not the 0.1 ns
+step limit, sets the step (50 ps on average): the ring and the phase logic switch somewhere at
+every moment. At the operating point, plain Newton fails before gmin stepping finds it.
+
+**Tolerances chosen from runs.** All on the schematic, 2026-12-22, scratch copies of the loop
+deck (the same circuit through benches/loop_fixture.spice, typical code 177) unless the row says
+`signoff sim`. f is the final frequency (last 32 cycles), spread the lock proof's (last 8 f_frame,
+max - min against final), verr the largest |V_C - V_R| at mid-INT; CPU s/us is ngspice's user +
+system time over the transient's length, start included. "Alone": no other run of this work
+beside it (other work on the machine: load average given, 8 cores); "side by side": four runs of
+this work at once, compare only within one group.
+
+| run | corner | setting | f (MHz) | spread (%) | verr (mV) | CPU s/us | how |
+|---|---|---|---|---|---|---|---|
+| 1 | tt | first cut: Gear, reltol 1e-4, tran 0.1n | 31.98475 | 0.0029 | 0.124 | 199.5 | alone, `signoff sim`, 4.1 us, load 0.7-5.9 |
+| 2 | tt | reltol 2e-4, noopiter, KLU, tran 0.2n | 31.97814 | 0.0148 | 0.145 | 172.2 | alone, `signoff sim`, 4.1 us, load 5.4-3.5 |
+| 3 | tt | chosen: reltol 2e-4, vntol 1e-5, abstol 1e-11, noopiter, KLU, tran 0.1n | 31.98547 | 0.0105 | 0.133 | 95.4 | alone, `signoff sim` (the loop bench), 4.1 us, load 5.5-1.9 |
+| 4 | tt | first cut | 31.98475 | 0.0029 | 0.124 | 183.4 | alone, 4.1 us, load 1.8-7.1 |
+| A | tt | first cut | 31.98280 | 0.026 | 0.117 | 228 | side by side (A-D), 2.1 us, load ~9 |
+| B | tt | reltol 2e-4 | 31.98394 | 0.032 | 0.116 | 173 | side by side (A-D) |
+| C | tt | reltol 2e-4, noopiter, KLU | 31.98425 | 0.033 | 0.116 | 145 | side by side (A-D) |
+| D | tt | C with tran 0.2n | 31.97733 | 0.035 | 0.111 | 141 | side by side (A-D) |
+| C' | tt | C again | 31.98425 | 0.033 | 0.116 | 125 | side by side (C'-G), 2.1 us, load ~7 |
+| E | tt | C with trtol 14 | 31.98663 | 0.031 | 0.137 | 110 | side by side (C'-G) |
+| F | tt | C with chgtol 1e-13 | 31.96897 | 0.029 | 0.261 | 93 | side by side (C'-G) |
+| G | tt | C with vntol 1e-5, abstol 1e-11 (the chosen one) | 31.98334 | 0.036 | 0.124 | 118 | side by side (C'-G) |
+| 5 | ss_cold | first cut | 24.61167 | 0.0028 | 0.083 | 185.4 | 4.1 us, four at a time, load 7-10 |
+| 6 | ss_cold | chosen | 24.61218 | 0.0055 | 0.090 | 109.3 | same group |
+| 7 | ff_hot | first cut | 43.19480 | 0.0072 | 0.396 | 233.7 | same group |
+| 8 | ff_hot | chosen | 43.19860 | 0.0023 | 0.391 | 147.3 | same group |
+| 9 | ss_cold at 125 C | first cut | 24.60005 | 0.0018 | 0.041 | 145.8 | same group |
+| 10 | ss_cold at 125 C | chosen | 24.59758 | 0.0025 | 0.039 | 97.6 | same group |
+| 11 | ff_hot at -40 C | first cut | 43.12149 | 0.0056 | 0.289 | 257.1 | same group |
+| 12 | ff_hot at -40 C | chosen | 43.11946 | 0.0128 | 0.309 | 168.0 | same group |
+
+(The 2.1 us runs' spread holds the loop's slow tail, below; the 4.1 us runs' is the proof's.)
+The rule for "the same lock": f within 0.01% of the first cut's at every corner and both
+temperature ends (a fifth of the proof's 0.05% spread, a fifteenth of a code, 4% of the supply
+row's 0.25%), spread and verr inside the proof with the same margin, settling unchanged. The
+chosen setting moves f by +0.0023% (tt), +0.0021% (ss_cold), +0.0088% (ff_hot), -0.0100%
+(ss_cold at 125 C) and -0.0047% (ff_hot at -40 C); settle_us is the same to 1 ns at each;
+the largest spread is 0.0128% and verr moves by at most 0.02 mV. Rejected: tran 0.2n (f -0.02%:
+the step limit matters around the charge window, though it saves only 3%); chgtol 1e-13 (-26%,
+but f -0.05% and verr doubled: C0's charge sits under that tolerance); trtol 14 (-12%, f
++0.012%); bypass=1 (-25%, f moved 0.04%: the kit notes' run). noopiter and KLU (-16% together
+here) cost nothing in f: noopiter goes straight to gmin stepping at the operating point, where
+plain Newton failed anyway.
+
+**Cost a microsecond, before and after, alone on one thread** (runs 1, 3, 4: the same 4.1 us
+deck on this machine, `signoff sim` or its scratch copy): 199.5 and 183.4 s/us at the first
+cut's tolerances, 95.4 s/us at the chosen ones: 48-52% of the first cut's cost, against the goal
+of at most 65%. This machine was shared with other work (load averages above), and its first-cut
+run took 13.6 min where the kit notes' machine took 5.5 min, so only the ratios carry over. Side
+by side at the other corners (runs 5-12): 59% at ss_cold, 63% at ff_hot, 67% at ss_cold at 125 C,
+65% at ff_hot at -40 C (these groups ran four at a time on a machine loaded to 7-10, so their ratios scatter).
+
+**The loop's slow tail.** After the first lock (0.69 us from EN at tt) the frequency still creeps:
+at tt the code that C0's law gives from the last 8 cycles goes 176.44, 176.54, 176.64, 176.67,
+176.67 for runs ending 1.2, 1.3, 1.6, 2.0, 2.3 us (first cut's tolerances; the chosen ones within
+0.03 code), about +0.03% of f over 1 us, and at ss (27 C, 1.62 V) 18.72 -> 19.06 from 1.5 to
+2.3 us (+0.05%). It lies inside the settle row's 0.2% band. Its source is not found yet (the
+bias or the integrator); it is what sets how short the trim search can be.
+
+**The trim search** (drift and supply benches, scripts/trim.tcl): one run at code 177 (drift: 27 C
+and the corner's supply; supply: 1.80 V and 27 C), f over its last 8 output cycles (two frames),
+code = (kc0 + 177) f / 32 MHz - kc0 with kc0 = 507, rounded, clamped to 0..511; the run fails if
+the two halves of the window differ by more than 0.05% (a third of a code). Runs of 2.3 us at the
+chosen tolerances, read at shorter lengths (code, unrounded, halves):
+
+| corner, conditions | 1.5 us | 1.6 us | 2.3 us (first cut's length) | CI's code (first cut) |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V (run 3) | 177 (176.62) | 177 (176.65, 0.005%) | 177 (176.72) | 177 |
+| ss, 27 C, 1.62 V (drift) | 19 (18.72, 0.050%) | 19 (18.84, 0.030%) | 19 (19.06) | 19 |
+| ss, 27 C, 1.80 V (supply) | 19 (19.05) | 19 (19.17, 0.022%) | 19 (19.29) | 19 |
+| ff, 27 C, 1.98 V (drift) | 415 (415.28) | 415 (415.28, 0.004%) | 415 (415.34) | 415 |
+| ff, 27 C, 1.80 V (supply) | 415 (414.85) | 415 (414.87, 0.002%) | 415 (414.88) | 415 |
+
+With the first cut's window of 16 cycles, the ss runs are not settled before 2.0 us (halves
+0.05-0.3% apart), and a 1.4 us tt run finds 176. The search run is 1.6 us (1.5 us from EN), with
+the 8-cycle window: the same code as 2.3 us at every corner, 0.7 us less a search. CPU of the
+2.3 us runs (four at a time, load 3-8): ss 211 and 227 s, ff 352 and 344 s.
+
+**CI's whole-loop runs now** (scripts/loopruns.tcl starts a command bench's runs side by side,
+one ngspice thread each, and waits for all; any failed run fails the bench):
+
+| bench | runs a corner | runs in series | whole-loop us |
+|---|---|---|---|
+| loop | 1 x 4.1 (deck) | 1 | 3 x 4.1 = 12.3 |
+| bracket | codes 0 and 511 side by side, at ss_cold and ff_hot, -40 and 125 C | 1 | 8 x 4.1 = 32.8 |
+| drift | search 1.6, then -40, 0, 27, 85, 125 C side by side | 2 | 3 x (1.6 + 5 x 4.1) = 66.3 |
+| supply | search 1.6, then 1.62, 1.80, 1.98 V side by side (27 C) | 2 | 3 x (1.6 + 3 x 4.1) = 41.7 |
+| step | 177 -> 209 and 448 -> 480 side by side | 1 | 6 x 4.1 = 24.6 |
+| all | 47 runs | 2 | 177.7 |
+
+Within the budget of 178 us now and 190 us with the model-agreement bench's 3 x 4.1 us
+(189.999 us). At the chosen cost, 177.7 us is about 17,000 s of one thread here, against about
+34,000 s at the first cut's.
+
+**Time-outs.** Each whole-loop bench's `minutes` is at least six times its own run time on this
+machine, taken as it runs in CI (its runs side by side) at its costliest corner: TIMEOUTS
+
+**CI's cost, printed.** Every deck ends with `shell tclsh $ROOT/scripts/ngcpu.tcl`, which prints
+the CPU time and the start and end of the ngspice process that runs it (from /proc; ngspice's own
+rusage gives wall time only in this build). At the end of .ci/run, scripts/cicost.tcl reads every
+run that signoff left under build/signoff/CONFIG/ and prints CI's wall time, the ngspice CPU time
+summed over the runs, the whole-loop transient summed over the runs (from each deck's tran lines,
+where the deck holds sibtick_core) and the longest chain of whole-loop runs in series (runs of a
+command bench whose times do not overlap; a deck's transients run in series). It fails CI when a
+run's log is missing or unreadable (the sums are then printed as short, never as complete), when
+the whole-loop transient passes 190 us, or when a chain passes two runs.
 
 ## Bias blocks: sibtick_gen, sibtick_kdist, and the K-fit
 
