@@ -11,10 +11,14 @@
 
 * The whole loop is judged frame by frame to 0.05%. At ngspice's defaults (trapezoidal, reltol
 * 1e-3) steps of 0.4 ns across CK64 edges mis-clock the flip-flops and the frame-to-frame numerical
-* noise reaches +-0.5%; at reltol 1e-4 with 0.1 ns steps the trapezoidal rule still spread 8 frames
-* at lock by up to 0.07%. Gear integration at reltol 1e-4 with steps of at most 0.1 ns (tran 0.1n
-* in the decks) halves that noise (sigma 0.005% a frame at tt). The runs are in the design notes
-* (the whole loop, failures 1 and 2).
+* noise reaches +-0.5%; the trapezoidal rule rings on the switched capacitors. Gear integration with
+* steps of at most 0.1 ns (tran 0.1n in the decks) holds the noise to about 0.005% a frame (the
+* design notes, the whole loop, failures 1 and 2). Device evaluation dominates the cost, and the
+* solver's error control sets the step; at reltol 2e-4, vntol 10 uV, abstol 10 pA, with noopiter
+* (straight to gmin stepping at the operating point, where plain Newton fails) and the KLU
+* solver, a run costs half of what it did at reltol 1e-4, and f moves by at most 0.01% at every
+* corner and both temperature ends, with the same spread, verr and settling. tran 0.2n moved f by
+* 0.02%, chgtol 1e-13 by 0.05%, bypass=1 by 0.04%: not used (design notes, "Run time and CI").
 .option reltol=2e-4 vntol=1e-5 abstol=1e-11 method=gear noopiter klu
 
 .func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}

@@ -156,20 +156,20 @@ within its 40 (the design review, DR18). CI may also get 2 cores. So: cheaper ru
 more than two whole-loop runs in series, time-outs with a margin of six, and CI's cost printed
 and held to a budget.
 
-**What a whole-loop run costs.** Device evaluation dominates. rusage of the present tt run
-(4.1 us, first cut's tolerances): 81,504 time points (18,410 of them rejected), 3.75 Newton
+**What a whole-loop run costs.** Device evaluation dominates. ngspice's rusage of the first cut's
+tt run (run 4 below, 4.1 us): 81,504 time points (18,410 of them rejected), 3.75 Newton
 iterations a point, 2688 equations; matrix load (device evaluation) 74% of the analysis time,
 factoring 8-11%, solving 3-4%, truncation-error control 3%. The error control, not the 0.1 ns
-step limit, sets the step (50 ps on average): the ring and the phase logic switch somewhere at
-every moment. At the operating point, plain Newton fails before gmin stepping finds it.
+step limit, sets the step (accepted steps 65 ps on average): the ring and the phase logic switch
+somewhere at every moment. At the operating point, plain Newton fails before gmin stepping finds it.
 
 **Tolerances chosen from runs.** All on the schematic, 2026-12-22, scratch copies of the loop
 deck (the same circuit through benches/loop_fixture.spice, typical code 177) unless the row says
 `signoff sim`. f is the final frequency (last 32 cycles), spread the lock proof's (last 8 f_frame,
 max - min against final), verr the largest |V_C - V_R| at mid-INT; CPU s/us is ngspice's user +
-system time over the transient's length, start included. "Alone": no other run of this work
-beside it (other work on the machine: load average given, 8 cores); "side by side": four runs of
-this work at once, compare only within one group.
+system time over the transient's length, start included. "Alone": no other whole-loop run beside
+it, though the machine (8 cores) carried other work (load average given); "side by side": four
+whole-loop runs at once; compare only within one group.
 
 | run | corner | setting | f (MHz) | spread (%) | verr (mV) | CPU s/us | how |
 |---|---|---|---|---|---|---|---|
@@ -254,11 +254,34 @@ one ngspice thread each, and waits for all; any failed run fails the bench):
 | all | 47 runs | 2 | 177.7 |
 
 Within the budget of 178 us now and 190 us with the model-agreement bench's 3 x 4.1 us
-(189.999 us). At the chosen cost, 177.7 us is about 17,000 s of one thread here, against about
+(190.0 us). At the chosen cost, 177.7 us is about 17,000 s of one thread here, against about
 34,000 s at the first cut's.
 
+**The benches, each run once** (`signoff sim signoff/sibtick.toml BENCH --corner C`, schematic,
+chosen tolerances, 2026-12-22; wall time of the bench, CPU time of each run; machine load 2-6):
+
+| bench | corner | figures | wall | CPU a run (s) |
+|---|---|---|---|---|
+| loop | tt | f 31.98548 MHz, settle 0.686 us, verr 0.133 mV, power 338.4 uW | 6.5 min | 389 |
+| bracket | ff_hot at -40 C | code 0 56.78689 MHz, code 511 29.66328 MHz (first cut's CI: 56.789, 29.661) | 11.0 min | 659, 441 |
+| step | ss_cold | 177 -> 209 0.040%, 448 -> 480 9.28% | 5.3 min | 317, 281 |
+| step | tt | 177 -> 209 0.055%, 448 -> 480 0.184% (first cut, steps at 2.0 us: 0.013, 0.022) | 5.6 min | 298, 333 |
+| supply | tt (27 C) | code 177; 31.972 / 31.985 / 31.998 MHz at 1.62 / 1.80 / 1.98 V; dvdd_pct 0.0406 (first cut's CI: 0.043) | 8.0 min | 143 (search), 318-333 |
+| drift | tt | code 177; 31.982 / 31.996 / 31.985 / 31.965 / 31.992 MHz at -40 / 0 / 27 / 85 / 125 C; drift_pct 0.0634 (first cut's CI: 0.069) | 14.0 min (four at a time) | 166 (search), 296-429 |
+
+(The drift run held four runs at a time, SIBTICK_JOBS=4, to share the machine; in CI its five
+start together.) Not run with the chosen tolerances: loop at ss_cold and ff_hot as benches (their decks' runs 6 and 8 above are the same
+circuit and deck), bracket at its other three pairs, step at ff_hot, drift and supply at ss_cold
+and ff_hot; CI runs them.
+
 **Time-outs.** Each whole-loop bench's `minutes` is at least six times its own run time on this
-machine, taken as it runs in CI (its runs side by side) at its costliest corner: TIMEOUTS
+machine as CI runs it (its runs side by side), at its costliest corner, ff_hot, taken from the
+runs above (ff_hot's 4.1 us run: 11.5 min of wall time in a group of four on a loaded machine):
+loop 70 (one run, 11.5 min), bracket 70 (two side by side, 11.0 min at ff_hot, -40 C, code 0),
+step 70 (two side by side, about 11.5 min at ff_hot), supply 100 (search of 1.6 us, about 4 min
+at ff, then three side by side, about 12: 16 min), drift 110 (search, then five side by side:
+about 16-18 min). A 4.1 us run that took 5.5 min on the kit notes' machine took 28 min on the
+slower one with seven beside it: a factor of 5, inside the margin of six.
 
 **CI's cost, printed.** Every deck ends with `shell tclsh $ROOT/scripts/ngcpu.tcl`, which prints
 the CPU time and the start and end of the ngspice process that runs it (from /proc; ngspice's own
