@@ -3,12 +3,13 @@
 *
 * The step command bench (scripts/loopruns.tcl) runs this deck twice side by side, typical ->
 * typical + 32 (177 -> 209) and 448 -> 480, the highest loop gain (code and code2 set after it).
-* The code steps at tcode = 1.3 us, 1.2 us after EN: the first lock holds by then at every corner,
-* and at ss_cold's code 480 (240 ns frames) 11 frames follow before the end of the 4 us run, 3 to
-* settle and the 8 of the lock proof (the design review, DR11). The deck writes the code on the
-* CODE pins as the vector code; scripts/freq.tcl -step reads the step time from it, so tcode
-* below is its one source. freq.tcl prints overshoot_pct of the per-frame frequency against the
-* mean of the last 4 frames, as % of the step, with its proof of lock at the end.
+* The code steps at tcode = 1.3 us, 1.2 us after EN, once the first lock holds (the design review,
+* DR11): at ss_cold's code 480 (240 ns frames) the step lands early in a frame, and that frame, two
+* more to settle and the 8 of the lock proof fit before the end of the 4 us run. The deck writes
+* the code on the CODE pins as the vector code; scripts/freq.tcl -step reads the step time from
+* it, so tcode below is its one source. freq.tcl prints overshoot_pct of the per-frame frequency
+* against the mean of the last 4 frames, as % of the step from the last frame before it, with its
+* proof of lock at the end.
 
 .include loop_fixture.spice
 .param tcode = 1.3u

@@ -6,7 +6,7 @@
 # conditions ($SIGNOFF_HEADER), the cells as signoff netlists them ($SIGNOFF_NETLIST), CLK_OUT's
 # load cell from the kit's sky130_fd_sc_hd netlist (signoff netlists only the listed cells), the
 # bench's deck, then the run's own code, code2, vdd and temperature, which come last and so win.
-# The runs of a step start side by side, one ngspice thread each (signoff's start-up file sets
+# The runs of each stage start side by side, one ngspice thread each (signoff's start-up file sets
 # num_threads=1), and the script waits for all of them:
 #   bracket  code 0 and code 511 side by side; f_code0_mhz, f_full_mhz (scripts/freq.tcl)
 #   step     177 -> 209 and 448 -> 480 side by side; f_step_typ_mhz, f_step_high_mhz and
@@ -20,7 +20,7 @@
 # So no bench runs more than two whole-loop runs in series. A run fails on ngspice's exit status,
 # an error or abort in its log, or a raw file that is missing or unreadable; the script then
 # prints what the other runs gave and exits 1. SIBTICK_JOBS=N holds at most N runs at a time on a
-# shared machine (default: every run of the step at once).
+# shared machine (default: every run of a stage at once).
 #
 #   tclsh scripts/loopruns.tcl BENCH        (in a command bench, from the project's root)
 
