@@ -892,5 +892,10 @@ those, seen in these runs and left as they are for now:
 - The phase counter is a binary LSB with a 2-bit Gray (Johnson) upper state, all 8 codes on the
   cycle, rather than a plain binary count; the plan's requirement (fully decoded, every state
   legal, reset by EN) holds, as tests/phase.test checks.
-- The drift deck's code for 32 MHz comes from C0's law with one constant from tt, so the trimmed
+- The drift bench's code for 32 MHz comes from C0's law with one constant from tt, so the trimmed
   corners run at 32.6-32.7 MHz rather than 32.0 MHz.
+- After its first lock the loop's frequency still creeps, +0.03% over 1 us at tt and +0.05% at
+  ss, 27 C; its source (bias or integrator) is not found. It sets the trim search's length
+  ("Run time and CI").
+- CI's cost is measured here only bench by bench; its wall time on a machine 2.7 times slower a
+  thread, or with 2 cores, is not measured. CI prints it (scripts/cicost.tcl).
