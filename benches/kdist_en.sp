@@ -132,5 +132,6 @@ let ir_off_na = 1e9*irw[kst]
 let idd_standby_ua = 1e6*iddw[kst]
 let idd_on_ua = 1e6*iddw[n-1]
 print settle_ns ic_max_v ic_max_en_v dvbp_mv dvbt_mv ib_int_ua ib_v2i_ua ir_end_ua ic_end_ua ir_off_na idd_standby_ua idd_on_ua
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

@@ -56,5 +56,6 @@ alter vout dc = 0.6
 ac lin 1 10meg 10meg
 let cout_ic_06_ff = -imag(i(vic))/(2*pi*10e6)*1e15
 print cout_ic_06_ff
+shell tclsh $ROOT/scripts/ngcpu.tcl
 .endc
 .end

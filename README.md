@@ -52,7 +52,7 @@ their proof of lock. "Open" rows stand in `signoff/pending` with their reasons.
 | bracket_full | code 511, at -40 / 125 C | <= 30.4 MHz | - | 16.142 / 16.185 | 29.661 / 29.876 | met |
 | drift | -40..125 C at the corner's 32 MHz code | <= 0.8% | 0.069 | 0.207 | 0.394 | met |
 | supply | 1.62 / 1.98 V against 1.80 V, 27 C | <= 0.25% | 0.043 | 0.078 | 0.011 | met |
-| stab_fll | overshoot, code steps 177 -> 209 / 448 -> 480 | <= 20% | 0.013 / 0.022 | no value | 0.060 / 0.033 | open at ss_cold: the run leaves too few frames after the step for the lock proof (8.7% read without it) |
+| stab_fll | overshoot, code steps 177 -> 209 / 448 -> 480 | <= 20% | 0.013 / 0.022 | 0.040 / 9.28 | 0.060 / 0.033 | met; at ss_cold from the step bench with the steps 1.2 us after EN (`signoff sim`, 2026-12-22, schematic) |
 | stab_int | integrator loop phase margin | >= 45 deg | 81.2 | 86.8 | 79.5 | met |
 | stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 87.2 / 78.1 | 87.3 / 71.1 | 87.2 / 83.7 | met |
 | startup | least branch current after a 1 ms supply ramp | >= 1.0 uA | 2.26 | 1.61 | 1.85 | met |
@@ -82,7 +82,8 @@ that failed stands in `signoff/pending`.
 ## Set-up
 
 Run the main job, the locked loop at the typical corner (prints frequency, settling time, lock
-error and power; about 5.5 minutes on one thread):
+error and power; 6.5 minutes of one thread on the design machine, 2026-12-22; the design notes,
+"Run time and CI", give the cost of every whole-loop run):
 
     make loop
 
@@ -92,4 +93,7 @@ Run the tests (the scripts' tests, then `signoff run` on each configuration in `
 
 `make` alone builds every generated view (netlists, synthesized logic); `make plots` draws the
 datasheet's curves from the runs that `make test` leaves (needs ImageMagick's `convert`; not part
-of CI). CI runs `bash .ci/run`, which installs what it uses, builds, and runs `make test`.
+of CI). CI runs `bash .ci/run`, which installs what it uses, builds, runs `make test`, and then
+prints its cost from the runs that signoff leaves (`scripts/cicost.tcl`): wall time, ngspice CPU
+time, the whole-loop transient it simulated (at most 190 us) and its longest chain of whole-loop
+runs in series (at most two).
