@@ -20,9 +20,6 @@ Rt11 0 tc1_1 1k
 Rt10 0 tc1_0 1k
 xdut vddg 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xkd vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
-cw_vbp vbp 0 {cw_vbp}
-cw_vbt vbt 0 {cw_vbt}
-cw_vcas vcas 0 {cw_vcas}
 xr0 ir 0 0 sky130_fd_pr__res_high_po W=1.41 L=46.5
 xrc ic 0 0 sky130_fd_pr__res_high_po W=1.41 L=46.5
 xni ibi ibi 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

@@ -17,9 +17,6 @@ Rb2 b2 tc2_2 1k
 Rb1 b1 tc2_1 1k
 Rb0 b0 tc2_0 1k
 xdut vdd 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
-cw_vbp vbp 0 {cw_vbp}
-cw_vbt vbt 0 {cw_vbt}
-cw_vcas vcas 0 {cw_vcas}
 
 * bench copies of 4 units each, built as sibtick_kdist builds its outputs
 xpu pu vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=4

@@ -20,9 +20,6 @@ Rt11 0 tc1_1 1k
 Rt10 0 tc1_0 1k
 xgen vdd 0 tc2_2 tc2_1 tc2_0 vbp vbt vcas sibtick_gen
 xdut vdd 0 en vbp vbt vcas tc1_4 tc1_3 tc1_2 tc1_1 tc1_0 ir ic ibi ibv sibtick_kdist
-cw_vbp vbp 0 {cw_vbp}
-cw_vbt vbt 0 {cw_vbt}
-cw_vcas vcas 0 {cw_vcas}
 vir ir vr 0
 xrr vdd 0 vr nic nvc 0 0 vdd sibtick_rc
 rnic nic 0 1meg

@@ -22,7 +22,7 @@
 .option reltol=2e-4 vntol=1e-5 abstol=1e-11 method=gear noopiter klu
 
 .func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}
-.param code = 177 code2 = code tcode = 1 tc1 = 15 tc2 = 4 ten = 100n
+.param code = 177 code2 = code tcode = 1 tc1 = 16 tc2 = 4 ten = 100n
 
 Vsup vdd 0 {vdd}
 Ven  en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})

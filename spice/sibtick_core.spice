@@ -25,9 +25,6 @@ xphase VDD VSS CK64 EN CLK_OUT PHI_DSCH PHI_XFER PHI_XFERB PHI_CH PHI_CHB PHI_IN
 +      sibtick_phase
 
 * estimated wire loads (spice/sibtick_wires.spice)
-cw_vbp    VBP       VSS {cw_vbp}
-cw_vbt    VBT       VSS {cw_vbt}
-cw_vcas   VCAS      VSS {cw_vcas}
 cw_vr     VR        VSS {cw_vr}
 cw_ic     IC        VSS {cw_ic}
 cw_vc     VC        VSS {cw_vc}

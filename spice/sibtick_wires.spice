@@ -11,10 +11,9 @@
 * replaces these by its extracted loads; the charge window moves about 5 ps per fF on PHI_CHB (the
 * design review, DR12), so the drawn phase wires must stay within these figures.
 
-* bias lines, sibtick_gen to sibtick_kdist
-.param cw_vbp = 15f
-.param cw_vbt = 15f
-.param cw_vcas = 15f
+* Bias lines VBP, VBT, VCAS: no estimate. sibtick_gen and sibtick_kdist are drawn and abut, and
+* every bench simulates their extracted netlists, which carry these wires (kdist's spines over its
+* unit array are most of them).
 * front end: VR (kdist's I_R, R0 of sibtick_rc, sibtick_int), IC (kdist's I_C to the steering of
 * sibtick_rc), VC (sibtick_rc, sibtick_c0, sibtick_int)
 .param cw_vr = 20f
