@@ -65,16 +65,21 @@ tests:
 test: all tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# Crossings (outside CI): each block's shortest bench and the bracket bench once at each crossing
-# corner of benches/crossings.toml; everything printed, failures too, goes to build/crossings.txt and
-# is recorded in the design notes. CROSS_JOBS runs side by side (one ngspice thread each).
+# Crossings (outside CI): each block's shortest bench once at each crossing corner of
+# benches/crossings.toml, and the bracket bench (codes 0 and 511) at each crossing of process,
+# passives and supply: its row sweeps -40 and 125 C itself, so it takes one corner of each pair.
+# Everything printed, failures too, goes to build/crossings.txt and is recorded in the design notes.
+# CROSS_JOBS runs side by side (one ngspice thread each; a bracket run starts its two codes).
 CROSS_CORNERS := ss_cold_hv,ff_hot_lv,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+CROSS_BRACKET := ss_cold_hv,ff_hot_lv,ss_rclow_cold,ff_rchigh_cold
 CROSS_BENCHES := gen_loop gen_start kdist_rout kdist_en rc_window c0 phase_timing int_loop vco_tune \
-                 vco_floor bracket
+                 vco_floor
 CROSS_JOBS    ?= 4
 crossings: all
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) \
-	  --out build/crossings 2>&1 | tee build/crossings.txt
+	{ signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
+	    -j $(CROSS_JOBS) --out build/crossings/blocks 2>&1; \
+	  signoff sim benches/crossings.toml bracket --corner $(CROSS_BRACKET) \
+	    -j $(CROSS_JOBS) --out build/crossings/bracket 2>&1; } | tee build/crossings.txt
 
 # The datasheet's curves (doc/img/*.png) from the whole-loop runs that `make test` leaves, made by
 # scripts/plots.tcl and ImageMagick's convert. Not part of CI.

@@ -23,9 +23,10 @@
 * increment of bit 0. off_share_pct: the part of C(178) due to the off units,
 * C(178) - (C(511) - 511 u) - 178 u, with u the unit by the kit's law at this corner (u_ff).
 * sum_err_pct: the sum of increments against the runs at 511 and 178. r0_27_kohm: R0 of
-* sibtick_rc at this temperature (I_R into it), taken back to 27 C with the body TC of res_high_po
-* (the bias currents' TC cancels R0's; the heads, ~4% of R0, have their own, so this is within
-* 0.5% at -40 C: the design review, DR17). Bracket by the kit's law, with I_C/I_R = 1:
+* sibtick_rc at this temperature (I_R into it), taken back to 27 C by the ratio R(27 C)/R(T) of a
+* bench copy of R0 simulated at both temperatures, heads included (the bias currents' TC cancels
+* R0's; the body TC alone was 0.5% off at -40 C: the design review, DR17). Bracket by the kit's
+* law, with I_C/I_R = 1:
 * f_code0_mhz, f_full_mhz = 2/(R0*C) at codes 0 and 511 (rows: >= 33.6 at the slow corner,
 * <= 30.4 at the fast one, each less 0.8% drift allowance), and code_32mhz, the code nearest
 * 32 MHz were this corner the typical one.
@@ -73,20 +74,32 @@ xrc vdd 0 vr ic vc dsch 0 vdd sibtick_rc
 xc0 vc 0 vdd dsch b8 b7 b6 b5 b4 b3 b2 b1 b0 sibtick_c0
 iq 0 vc pwl(0 0 {ton} 0 {ton+0.1n} {iq})
 
-* the kit's law for the unit at this corner (fF), and the body TC factor of R0 from 27 C to this
-* temperature, for the control section
+* a bench copy of R0 as sibtick_rc draws it (two res_high_po 1.41/23.1 in series), for R(27 C)/R(T)
+ir0c 0 r0c 40u
+xr0c1 r0c r0m 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
+xr0c2 r0m 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
+
+* the kit's law for the unit at this corner (fF), for the control section
 .param u_kit = {sw_cap_mim_ca*(2+sw_cap_mim_dw*1e6)*(2+sw_cap_mim_dw*1e6)}
-.param tc1r = tc1sky130_fd_pr__res_generic_pobody
-.param tc2r = tc2sky130_fd_pr__res_generic_pobody
 bu ukit 0 v={u_kit*1e15}
-btc rtc 0 v={(1+tc1r*(temper-30)+tc2r*(temper-30)*(temper-30))/(1+tc1r*(27-30)+tc2r*(27-30)*(27-30))}
 btp tp 0 v={temper}
 bvd vd 0 v={vdd}
 
 .control
 set num_threads=1
 option numdgt=9
-save v(vc) v(vr) v(ukit) v(rtc) v(tp) v(vd)
+save v(vc) v(vr) v(ukit) v(tp) v(vd) v(r0c)
+* R0's copy at this temperature and at 27 C (operating points), then back to this temperature
+op
+let rcv = v(r0c)
+let tcv = v(tp)
+set rct = $&rcv
+set tcorner = $&tcv
+option temp = 27
+op
+let rcv = v(r0c)
+set rc27 = $&rcv
+option temp = $tcorner
 let iq = 100e-6
 let vt = 0.45
 let tq = 25.05e-9
@@ -126,8 +139,6 @@ while n < 12
   let cm[$&n] = c_n
   let vr = v(vr)
   let r0_kohm = vr[nb-1]/40e-6*1e-3
-  let rtcv = v(rtc)
-  let rtc0 = rtcv[0]
   let ukv = v(ukit)
   let u_ff = ukv[0]
   let tpv = v(tp)
@@ -158,7 +169,7 @@ let c178_pf = cm[11]
 let sum_err_pct = 100*max(abs(ck[511]/cfull_pf - 1), abs(ck[178]/c178_pf - 1))
 let step_lsb_ff = 1e3*d[0]
 let off_share_pct = 100*(c178_pf - cfull_pf + 333*u_ff*1e-3)/c178_pf
-let r0_27_kohm = r0_kohm/rtc0
+let r0_27_kohm = r0_kohm*$rc27/$rct
 let f_code0_mhz = 2/(r0_27_kohm*1e3*c0_pf*1e-12)*1e-6
 let f_full_mhz = 2/(r0_27_kohm*1e3*cfull_pf*1e-12)*1e-6
 let ctyp_pf = 2/(r0_27_kohm*1e3*32e6)*1e12

@@ -22,7 +22,10 @@
 .option reltol=2e-4 vntol=1e-5 abstol=1e-11 method=gear noopiter klu
 
 .func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}
-.param code = 177 code2 = code tcode = 1 tc1 = 16 tc2 = 4 ten = 100n
+* Typical code 178: with the refitted kdist and the second-cut front end the loop read 32.051 MHz
+* at code 177 (loop bench, tt, 2026-12-22, extracted gen and kdist); one step (~0.2%) lower is the
+* code nearest 32 MHz.
+.param code = 178 code2 = code tcode = 1 tc1 = 16 tc2 = 4 ten = 100n
 
 Vsup vdd 0 {vdd}
 Ven  en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})

@@ -2,7 +2,7 @@
 * first lock holds
 *
 * The step command bench (scripts/loopruns.tcl) runs this deck twice side by side, typical ->
-* typical + 32 (177 -> 209) and 448 -> 480, the highest loop gain (code and code2 set after it).
+* typical + 32 (178 -> 210) and 448 -> 480, the highest loop gain (code and code2 set after it).
 * The code steps at tcode = 1.3 us, 1.2 us after EN, once the first lock holds (the design review,
 * DR11): at ss_cold's code 480 (240 ns frames) the step lands early in a frame, and that frame, two
 * more to settle and the 8 of the lock proof fit before the end of the 4 us run. The deck writes

@@ -9,7 +9,7 @@
 # The runs of each stage start side by side, one ngspice thread each (signoff's start-up file sets
 # num_threads=1), and the script waits for all of them:
 #   bracket  code 0 and code 511 side by side; f_code0_mhz, f_full_mhz (scripts/freq.tcl)
-#   step     177 -> 209 and 448 -> 480 side by side; f_step_typ_mhz, f_step_high_mhz and
+#   step     178 -> 210 and 448 -> 480 side by side; f_step_typ_mhz, f_step_high_mhz and
 #            overshoot_pct, one a run (freq.tcl -step, which reads the step time from the run's
 #            code vector: the deck's tcode is its one source)
 #   drift    the trim search (benches/trim_search.sp: code 177 at 27 C and the corner's supply,
@@ -198,7 +198,7 @@ proc loopruns::main {argv} {
             }
         }
         step {
-            deck step typ step.sp {code 177 code2 209} ""
+            deck step typ step.sp {code 178 code2 210} ""
             deck step high step.sp {code 448 code2 480} ""
             set bad [run_all {typ high}]
             foreach {label name} {typ f_step_typ_mhz high f_step_high_mhz} {

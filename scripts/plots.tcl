@@ -121,7 +121,7 @@ proc plots::settling {rundir outdir} {
         }
         lappend series [list [format "%s (%.2f MHz)" $corner [dict get $r f_mhz]] [dict get $colours $corner] $pts]
     }
-    write [file join $outdir settling.mvg] [chart "Frame frequency from EN, typical code 177 (schematic)" \
+    write [file join $outdir settling.mvg] [chart "Frame frequency from EN, typical code 178" \
         "time from EN (us), at the end of each frame" "f_frame (MHz)" {0 4} {15 50} $series]
 }
 
