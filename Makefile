@@ -62,8 +62,10 @@ loop: all
 tests:
 	tclsh tests/all.tcl
 
+# Every configuration is run, and the target fails at the end if any failed, so that CI prints each
+# verdict.
 test: all tests
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 # Crossings (outside CI): each block's shortest bench once at each crossing corner of
 # benches/crossings.toml, and the bracket bench (codes 0 and 511) at each crossing of process,

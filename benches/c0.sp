@@ -65,7 +65,7 @@ rb1 b1s b1 1k
 rb0 b0s b0 1k
 * I_R (R0 of this corner) and I_C, dumped (PHI_CH low, PHI_CHB high: the steering switch's drain at
 * its level in the loop), each with the capacitance of kdist's output
-xir vdd 0 vdd vr kdist_out
+xir vdd 0 vdd vr kdist_out cw=97f
 xic vdd 0 vdd ic kdist_out
 cw_vr vr 0 {cw_vr}
 cw_ic ic 0 {cw_ic}
@@ -100,6 +100,8 @@ op
 let rcv = v(r0c)
 set rc27 = $&rcv
 option temp = $tcorner
+* the constants and tables below go to the constants plot, which the transient's plot still sees
+setplot const
 let iq = 100e-6
 let vt = 0.45
 let tq = 25.05e-9

@@ -14,9 +14,17 @@
 * scratch .ac run of the two side by side). It must follow sibtick_kdist's output stage (cascode
 * count, switch sizes) if that changes.
 *
+* The drawn cell adds its wiring: the cascode drains (c2, r2) run through the whole unit array, and
+* the extracted cell's outputs read cout_ic_ff 207 / 213 / 201 fF and cout_ir_ff 190 / 199 / 183 fF
+* at tt / ss_cold / ff_hot (kdist_rout on the extracted sibtick_kdist, 2026-12-22) against 94 / 100
+* / 88 fF of devices alone: 113 fF more on I_C's drain node and 97 fF on I_R's, the same at every
+* corner, as wire capacitance is. cw puts it on the cascode drains (I_C's by default; the benches
+* give I_R's copy cw=97f).
+*
 *   xic VDD VSS EN IC kdist_out i=40u
+*   xir VDD VSS EN VR kdist_out i=40u cw=97f
 
-.subckt kdist_out VDD VSS EN OUT i=40u
+.subckt kdist_out VDD VSS EN OUT i=40u cw=113f
 * the units' current, exact
 iu VDD c1 {i}
 * VCAS: lvt diode 0.6/20 at about I_T/4, as in sibtick_gen
@@ -24,6 +32,8 @@ xmcb vcas vcas VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.6 nf=1 ad=0.174 as=0
 ivc vcas VSS 0.57u
 * the cascodes (XMCK, XMRK of sibtick_kdist)
 xmck c1 vcas c2 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=70
+* the drawn cell's wiring on the cascode drains (from the extraction, above)
+cwire c2 VSS {cw}
 * EN steering (XMCO to the output, XMCD to VSS); EN's complement as the cell's local inverter gives it
 xmco c2 EN OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=5
 xmcd c2 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=2

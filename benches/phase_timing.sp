@@ -49,7 +49,7 @@ cw_int int 0 {cw_int}
 cw_intb intb 0 {cw_intb}
 cw_xfer xfer 0 {cw_xfer}
 cw_xferb xferb 0 {cw_xferb}
-xir vdd 0 en vr kdist_out
+xir vdd 0 en vr kdist_out cw=97f
 xic vdd 0 en icn kdist_out
 cw_vr vr 0 {cw_vr}
 cw_ic icn 0 {cw_ic}

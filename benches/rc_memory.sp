@@ -44,7 +44,7 @@ vb6 b6_s 0 pwl(0 {vdd} 220.9n {vdd} 221n 0)
 rb6 b6_s b6 1k
 
 .subckt fe vdd dsch dsch_c0 ch chb vc b8 b7 b6 b5 b4 b3 b2 b1 b0
-xir vdd 0 vdd vr kdist_out
+xir vdd 0 vdd vr kdist_out cw=97f
 xic vdd 0 vdd icn kdist_out
 cw_vr vr 0 {cw_vr}
 cw_ic icn 0 {cw_ic}

@@ -65,7 +65,7 @@ cw_int int 0 {cw_int}
 cw_intb intb 0 {cw_intb}
 cw_xfer xfer 0 {cw_xfer}
 cw_xferb xferb 0 {cw_xferb}
-xir vdd 0 en vr kdist_out
+xir vdd 0 en vr kdist_out cw=97f
 xic vdd 0 en ic_o kdist_out
 cw_vr vr 0 {cw_vr}
 cw_ic ic_o 0 {cw_ic}
@@ -85,7 +85,7 @@ rds dsch_s dsch 300
 cw_dsch dsch 0 {cw_dsch}
 cw_ch ch 0 {cw_ch}
 cw_chb chb 0 {cw_chb}
-xir vdd 0 vdd vr kdist_out
+xir vdd 0 vdd vr kdist_out cw=97f
 xic vdd 0 vdd ic_o kdist_out
 cw_vr vr 0 {cw_vr}
 cw_ic ic_o 0 {cw_ic}
@@ -99,7 +99,7 @@ xc0 vc 0 vdd dsch b8 b7 b6 b5 b4 b3 b2 b1 b0 sibtick_c0
 vds dsch_s 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rds dsch_s dsch 300
 cw_dsch dsch 0 {cw_dsch}
-xir vdd 0 vdd vr kdist_out
+xir vdd 0 vdd vr kdist_out cw=97f
 xic vdd 0 vdd ic_o kdist_out
 cw_vr vr 0 {cw_vr}
 cw_ic ic_o 0 {cw_ic}

@@ -11,7 +11,12 @@
 
 .control
 save v(clk_out) v(xcore.phi_ch) v(xcore.phi_int) v(xcore.vc) v(xcore.vr) v(xcore.vctrl) v(en) v(vdd)
-tran 0.1n 4.1u
+* 3.1 us: 3.0 us from EN. The lock proof's last 8 frames agree within 0.019% at every corner and
+* temperature at 3.1 us (the slow corner's runs fail it at 2.6 us, 0.053-0.105%), and f moves by
+* at most 0.006% from 3.1 to 4.1 us (read off 4.1 us runs of this deck at tt, ss_cold and
+* ff_hot, cut at 3.1 us: design notes, "Run time and CI"); the 1 us saved a run is 24 us of CI's
+* whole-loop transient.
+tran 0.1n 3.1u
 let clk = v(clk_out)
 let ch = v(xcore.phi_ch)
 let int = v(xcore.phi_int)

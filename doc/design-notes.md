@@ -277,6 +277,39 @@ start together.) Not run with the chosen tolerances: loop at ss_cold and ff_hot 
 circuit and deck), bracket at its other three pairs, step at ff_hot, drift and supply at ss_cold
 and ff_hot; CI runs them.
 
+**With the extracted core: the cost doubles.** The first CI run with sibtick_gen and sibtick_kdist
+extracted in every bench (2026-12-22) took 79.8 min of wall time and 36,945 s of ngspice CPU over
+133 runs, for the same 177.7 us of whole-loop transient (the schematic CI before it: 33 min). Measured
+the same way before and after, on one thread of an otherwise idle machine (load below 0.2), with a
+scratch deck of 0.6 us of the loop bench (EN at 0.1 us; the chosen tolerances; `signoff sim` at tt,
+with and without `--schematic`, one after the other):
+
+| core | CPU (s) | time points (rejected) | Newton iterations | equations | load time (s) | factor time (s) |
+|---|---|---|---|---|---|---|
+| schematic | 30.5 | 8689 (1171) | 30,310 | 2912 | 10.6 | 3.9 |
+| gen and kdist extracted | 60.9 | 8709 (1169) | 30,314 | 4837 | 20.9 | 7.2 |
+
+(time points to factor time from ngspice's `rusage all` in copies of the two run folders, run
+side by side). The step control and the Newton loop do not change: the cost is the devices.
+signoff's extraction writes every drawn unit as its own device (no parallel merge), so
+sibtick_kdist comes back as 422 MOS (its schematic: 61 instances with m) and sibtick_gen as 119
+devices with 336 capacitors; every BSIM4 instance adds its internal nodes and is evaluated at every
+iteration, although kdist's currents do not move once the loop runs. With one cell swapped back to
+its schematic (copies of the extracted run's cells, two runs side by side): extracted kdist with
+gen's schematic 54.3 s, so kdist is about 80% of the increase. The other swap (extracted gen with
+kdist's schematic) took 100.6 s: with no drawn capacitance on VBP, VBT and VCAS from kdist, the
+bias lines are lighter than in either whole netlist; it was not looked into further. A microsecond of the whole loop now costs about what the first cut's did
+on the schematic (the chosen tolerances took it to 48-52%, the extraction doubles it), against the
+goal of at most 65%.
+
+What would take it back, and why it is not done here: kdist's 175 unit positions (159 units and 16
+dummies, lvt 2/8) and their 175 cascodes (148 and 27 dummies) are the matching that the ratio
+I_C/I_R needs; the cascodes carry no matching and could be a few wide devices outside the array
+(about 160 devices fewer, an estimated 17% of a run's cost by the load-time figures above), at the
+price of drawing kdist a third time. The units cannot merge without changing the unit counts that
+set the TC (6 / 64 / 9.5 / 58.375). Cutting the run lengths of the bracket, drift and supply runs
+is the other lever (below).
+
 **Time-outs.** Each whole-loop bench's `minutes` is at least six times its own run time on this
 machine as CI runs it (its runs side by side), at its costliest corner, ff_hot, taken from the
 runs above (ff_hot's 4.1 us run: 11.5 min of wall time in a group of four on a loaded machine):
@@ -367,6 +400,30 @@ IC (the review's DR13: failure 18 of the front end).
 Mismatch, kdist_temp at tt, 10 samples (refitted kdist, TC codes fixed at 16 / 4, 2026-12-22):
 drift_pct 0.061..0.130% (stretch row bias_ratio_drift_mismatch: 0.5%), ratio_27 sigma 0.35%, I_R
 sigma 0.33 uA (the first cut: 0.065..0.137%, 0.27%, 0.35 uA). Supply, kdist_temp at tt: ratio_27 0.99889 at 1.62 V and at 1.98 V.
+
+### Mismatch: the model's inputs
+
+Block runs with the kit's mismatch, fixed seeds (signoff's samples 1..N at tt), on the extracted
+gen and kdist; `signoff run` of the spec rows without the whole-loop benches, 2026-12-22 (the
+figures that CI prints as stretch rows are the same runs):
+
+| block | figure | samples | mean | sigma | range |
+|---|---|---|---|---|---|
+| sibtick_gen, OTA_P | input offset vos_ptat_mv (V(A) - V(E1), signed) | 20 | -0.57 mV | 1.19 mV | -2.45 .. 1.24 mV |
+| sibtick_gen, OTA_C | input offset vos_ctat_mv (V(B) - V(E1), signed) | 20 | 0.42 mV | 1.59 mV | -2.77 .. 3.22 mV |
+| sibtick_gen | pm_ptat_deg / pm_ctat_deg | 20 | 86.9 / 76.7 | 0.27 / 0.31 | 86.5 .. 87.3 / 75.8 .. 77.2 |
+| sibtick_kdist | I_R at 27 C (ir_27_ua) | 10 | 39.97 uA | 0.25 uA (0.62%) | 39.43 .. 40.32 |
+| sibtick_kdist | I_C at 27 C (ic_27_ua) | 10 | 39.86 uA | 0.28 uA (0.71%) | 39.21 .. 40.16 |
+| sibtick_kdist | I_C/I_R at 27 C (ratio_27): the mirrors' mismatch | 10 | 0.99723 | 0.00248 (0.25%) | 0.99332 .. 1.00021 |
+| sibtick_kdist | drift of (I_C/I_R)/R0, -40..125 C, at the typical TC codes | 10 | - | - | 0.068 .. 0.143% |
+
+The OTA offsets add to the voltages that set the currents: OTA_P's to dVBE across R_BP (about
+42 mV, kT/q ln 5 at 27 C), so its 1.19 mV sigma is a 2.8% sigma of I_P; OTA_C's to VBE across R_BC
+(about 0.65 V), so its 1.59 mV is 0.25% of I_T. Both are common to I_R and I_C; what they move is
+the PTAT share and so TC1, which the TC1 code (pins, 0.137 unit a bit) can take back per part;
+the model draws them per sample. The I_C/I_R sigma is what the one-point trim of C0 calibrates out at
+27 C; its part that varies with temperature is the drift row above. The c0 bench's 20 samples
+(row c0_step_mismatch) give each sample's C0 table for the model.
 
 Crossings run once (bench, corner, --at): gen_start at ss_cold --at temp=125: i_min 1.44 uA;
 gen_start at ff_hot --at vdd=1.62: 1.85 uA; gen_loop at ff_hot --at vdd=1.62: pm 87.2 / 83.6 deg,
@@ -765,6 +822,15 @@ count that steps on the rising edges that leave an odd state; all 8 codes lie on
     six significant digits, so 6669.00 fF comes out as 6669, an integer to Tcl's expr: the step
     (6679 - 6669)/6669 read 0 at code 203 (ss_cold, 125 C). Fix: double(); a test with integer C
     values (tests/c0step.test).
+20. **The c0 bench gave no value after the R0 copy went in (the design review, DR17).** The two
+    operating points that give R(27 C)/R(T) made the op plot current, so the constants and tables
+    that the bench then set with `let` lived in that plot, and the transient's plot could not see
+    them: every c0 run ended in "RHS invalid" errors, and the first CI run with the extracted cells
+    (2026-12-22) failed the c0 rows (`c0_step_mismatch`, `c0_monotonic`, `c0_bracket_*`) with no
+    value. Fix: `setplot const` after the operating points. Rerun at ss_cold (`signoff sim ... c0 --corner ss_cold`,
+    schematic front end, 2026-12-22): r0_kohm 12.296 at -40 C and 13.389 at 125 C both give
+    r0_27_kohm 12.642; f_code0_mhz 34.247 / 34.089, f_full_mhz 16.215 / 16.220, the largest step
+    0.2169% at code 0 (as before the change: DR14's pending row).
 
 ### sibtick_c0 figures (benches/c0.sp)
 
@@ -1195,6 +1261,50 @@ V-to-I + VCO current at the typical lock: 59 uA (tt), 48 uA (ss_cold), 72 uA (ff
 - Lower swing limit vs code 511: the lowest lock met is 0.457 V (code 511, fast transistors with R
   and C high, 125 C, 1.62 V, a crossing), where the OTA's offset is 0.29 mV (failure 11).
 - Crossings not run. No mismatch run of these blocks.
+
+## Crossings
+
+`make crossings` (benches/crossings.toml: the sign-off configuration with six more corners), run
+once on 2026-12-22 on the committed schematics with gen and kdist extracted, outside CI: each
+block's shortest bench at every crossing corner with no mismatch, then the bracket bench (codes 0
+and 511, whole loop) at four of them, each at -40 and 125 C (its row's temperatures). The
+corners: ss_cold_hv (ss, -40 C, 1.98 V, R and C high), ff_hot_lv (ff, 125 C, 1.62 V, R and C low),
+ss_rclow_cold / ss_rclow_hot (ss, R and C low, 1.62 V, -40 / 125 C), ff_rchigh_cold /
+ff_rchigh_hot (ff, R and C high, 1.62 V, -40 / 125 C). The front-end benches (rc_window, c0,
+phase_timing) ran with the output stand-in before the drawn kdist's wiring went into it (below,
+"kdist's drawn wiring on IC"): IC carried about 110 fF less there than the drawn cell gives it.
+
+Block benches (the rows' figures; limits are the project rows' at the signed-off corners):
+
+| bench, figure | ss_cold_hv | ff_hot_lv | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot | row |
+|---|---|---|---|---|---|---|---|
+| gen_loop pm_ptat / pm_ctat (deg) | 87.0 / 69.7 | 86.8 / 82.7 | 87.2 / 71.8 | 86.8 / 82.4 | 87.1 / 70.5 | 86.7 / 81.9 | >= 45 |
+| gen_loop err_ptat / err_ctat (mV) | 0.030 / 0.079 | 0.047 / 0.188 | 0.035 / 0.079 | 0.073 / 0.123 | 0.021 / 0.148 | 0.034 / 0.187 | <= 0.3 |
+| gen_start i_min (uA, 1 ms ramp) | 1.61 | 1.85 | 2.14 | 1.91 | 1.56 | 1.39 | >= 1.0 |
+| gen_start idd_gen (uA) | 8.27 | 11.37 | 10.97 | 11.72 | 8.00 | 8.54 | <= 12 |
+| kdist_rout rout_ir / rout_ic (MOhm, 0..0.6 V) | 138 / 146 | 59.7 / 50.9 | 55.0 / 59.5 | 63.0 / 55.6 | 84.3 / 90.3 | 74.4 / 70.9 | >= 50 |
+| kdist_en settle (ns) | 45.6 | 47.2 | **313.2** | 48.6 | 47.4 | 51.2 | <= 300 |
+| kdist_en ic_max_v (V, to 3 us) | 0.532 | 0.538 | **0.760** | 0.574 | 0.559 | 0.421 | (0.6, IC's range) |
+| int_loop pm (deg) / vos at VCTRL 0.46 V (mV) | 81.4 / 1.44 | 79.9 / 0.29 | 86.1 / 1.38 | 81.6 / 0.32 | 83.1 / 0.72 | 80.5 / 0.29 | >= 45 / +-0.5 at ff_hot |
+| c0 f_code0 / f_full (MHz, R0 C by the kit's law, -40 C) | 34.28 / 16.21 | 56.71 / 29.69 | 56.52 / 30.15 | 56.52 / 30.15 | 34.28 / 15.97 | 34.28 / 15.97 | >= 33.87 / <= 30.16 |
+| c0 f_code0 / f_full at 125 C | 34.13 / 16.22 | 56.43 / 29.69 | 56.22 / 30.15 | 56.22 / 30.15 | 34.14 / 15.97 | 34.14 / 15.97 | same |
+CROSSINGS_BLOCKS_REST
+
+What the crossings showed, and what was done:
+- **IC's headroom with slow transistors and low R (ss_rclow_cold)**, the case the plan expected:
+  I_R and I_C rise to 55 uA (R_BC low), the steering switch drops 97 mV at that current and
+  -40 C, and IC sits at 0.627 V while charging (rc_window's ic_ch_v; the row holds 0.6 V at
+  ss_cold), 0.76 V at its peak in kdist_en; I_C/I_R settles in 313 ns after EN against the 300 ns
+  budget. Not mended: more headroom at IC needs a lower V_R or wider steering switches, and the
+  switches set the charge window that DR12 balanced. Listed in signoff/pending
+  (`crossing_ic_headroom`); the whole loop at this crossing is in the bracket runs below.
+- int_loop's offset with VCTRL held at 0.46 V is 1.4 mV at the slow, cold crossings, but the loop
+  never locks that low there (the slow corner's lowest lock is 0.78 V); at ff_rchigh_cold, where
+  code 511 locks lowest, 0.72 mV; the bracket runs' lock error is the figure that counts.
+- kdist's output resistance is least at ff_hot_lv, 50.9 MOhm at 0.6 V (row 50 MOhm, judged at
+  ss_cold); the generator's loops keep 69.7 deg or more.
+
+CROSSINGS_BRACKET
 
 ## Open items in one place
 
