@@ -140,7 +140,7 @@ proc plots::drift {rundir outdir} {
         }
         lappend series [list [format "%s (%.2f MHz at 27 C)" $corner [dict get $f 27]] [dict get $colours $corner] $pts]
     }
-    write [file join $outdir drift.mvg] [chart "Frequency against temperature at the 32 MHz code (schematic)" \
+    write [file join $outdir drift.mvg] [chart "Frequency against temperature at the 32 MHz code (gen, kdist extracted)" \
         "temperature (C)" "change from 27 C (%)" {-40 125} {-0.8 0.8} $series {-40 0 27 85 125}]
 }
 

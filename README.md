@@ -35,41 +35,44 @@ failure met, its cause and fix, are in the design notes (doc/); the review table
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
-loads, and the synthesized phase logic on the kit's cell netlists), simulated in ngspice by
-`signoff run signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone (33 min); nothing
-is extracted yet and the real-number model is not built. Corners: tt (1.8 V, 27 C); ss_cold (ss,
-1.62 V, -40 C, R and C high); ff_hot (ff, 1.98 V, 125 C, R and C low). Whole-loop figures carry
-their proof of lock. "Open" rows stand in `signoff/pending` with their reasons.
+Every figure below is from ngspice at transistor level with the bias generator (sibtick_gen) and
+the current distribution (sibtick_kdist) drawn and extracted (capacitance) in every bench, the
+whole loop included; the other cells are xschem netlists with junction areas and estimated wire
+loads, and the phase logic is synthesized onto the kit's cell netlists. Source:
+`signoff run signoff/sibtick.toml` in CI_RUN_SOURCE. Corners: tt (1.8 V,
+27 C); ss_cold (ss, 1.62 V, -40 C, R and C high); ff_hot (ff, 1.98 V, 125 C, R and C low).
+Whole-loop figures carry their proof of lock. "Open" rows stand in `signoff/pending` with their
+reasons; the real-number model and the SAR logic are not built.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f_typ | locked frequency, typical code 177 | 31.904-32.096 MHz at tt | 31.985 | (24.612) | (43.195) | met |
-| lock | largest \|V_C - V_R\| at mid-INT, last 32 cycles | <= 2 mV | 0.124 | 0.083 | 0.396 | met |
-| settle | EN to within 0.2% of final | <= 2.5 us | 0.686 | 0.921 | 0.585 | met |
-| power | locked, from VDD, last 1 us | <= 500 uW at tt | 338.3 | (262.3) | (445.7) | met |
-| bracket_code0 | code 0, at -40 / 125 C | >= 33.6 MHz | - | 34.093 / 33.982 | 56.789 / 56.723 | met |
-| bracket_full | code 511, at -40 / 125 C | <= 30.4 MHz | - | 16.142 / 16.185 | 29.661 / 29.876 | met |
-| drift | -40..125 C at the corner's 32 MHz code | <= 0.8% | 0.069 | 0.207 | 0.394 | met |
-| supply | 1.62 / 1.98 V against 1.80 V, 27 C | <= 0.25% | 0.043 | 0.078 | 0.011 | met |
-| stab_fll | overshoot, code steps 177 -> 209 / 448 -> 480 | <= 20% | 0.013 / 0.022 | 0.040 / 9.28 | 0.060 / 0.033 | met; at ss_cold from the step bench with the steps 1.2 us after EN (`signoff sim`, 2026-12-22, schematic) |
-| stab_int | integrator loop phase margin | >= 45 deg | 81.2 | 86.8 | 79.5 | met |
-| stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 87.2 / 78.1 | 87.3 / 71.1 | 87.2 / 83.7 | met |
+| f_typ | locked frequency, typical code 178 | 31.904-32.096 MHz at tt | 32.006 | (24.619) | (43.254) | met |
+| lock | largest \|V_C - V_R\| at mid-INT, last 32 cycles | <= 2 mV | 0.347 | 0.444 | 1.316 | met |
+| settle | EN to within 0.2% of final | <= 2.5 us | 0.671 | 0.943 | 0.586 | met |
+| power | locked, from VDD, last 1 us | <= 500 uW at tt | 339.6 | (262.6) | (448.9) | met |
+| bracket_code0 | code 0, at -40 / 125 C | >= 33.6 MHz | - | 34.199 / 34.103 | 56.915 / 56.894 | met |
+| bracket_full | code 511, at -40 / 125 C | <= 30.4 MHz | - | 16.155 / 16.211 | 29.670 / 29.883 | met |
+| drift | -40..125 C at the corner's 32 MHz code (178 / 20 / 417) | <= 0.8% | DRIFT_TT | DRIFT_SS | DRIFT_FF | met |
+| supply | 1.62 / 1.98 V against 1.80 V, 27 C | <= 0.25% | SUP_TT | SUP_SS | SUP_FF | met |
+| stab_fll | overshoot, code steps 178 -> 210 / 448 -> 480 | <= 20% | 0.105 / 0.356 | 0.084 / 6.65 | 0.177 / 0.228 | met |
+| stab_int | integrator loop phase margin | >= 45 deg | 81.3 | 86.7 | 78.6 | met |
+| stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 86.9 / 76.8 | 87.0 / 69.4 | 86.8 / 82.8 | met |
 | startup | least branch current after a 1 ms supply ramp | >= 1.0 uA | 2.26 | 1.61 | 1.85 | met |
 | cal_error, drift_mismatch, cal_time | calibrated error, by the model | <= 0.3% | - | - | - | open: model and SAR not built |
 | model_agree | model against transistors | <= 0.3% | - | - | - | open: model not built |
 | logic_bench, logic_reset, flow_* | SAR logic, its benches and flow | 0 failures, slack >= 0 | - | - | - | open: SAR not built |
 
 Figures in brackets are printed by the rows' benches at corners the row does not judge. The
-project's own rows (bias, C0, front end, phase logic: 22 rows, all met in the same run) included:
-C0 step at most 0.197% at tt (row 0.2%), C0 monotonic at every corner, charge window -34 / -35 /
--45 ps (row +-50 ps), plate memory after a bit cleared at high V_C 0.67 / 0.40 / 21 ppm (row
-100 ppm), I_C/I_R drift of the bias alone 0.08 / 0.12 / 0.10% (row 0.25%). After the review of
-the first cut (block runs of 2026-12-22, schematic, with the core's wire loads in every bench): the
-charge window +20.0 / +10.9 / +1.6 ps with the second-cut front end, the C0 step now judged at every
-corner 0.196 / 0.217 / 0.177% (open at ss_cold) and under mismatch 0.199% at most (20 samples at
-tt), plate memory 1.2 / 0.9 / 20 ppm, the refitted bias 0.07 / 0.12 / 0.12%. The design notes
-give every figure with its bench; the datasheet (doc/) the user's view and its curves.
+project's own rows (bias, C0, front end, phase logic) are met in the same run but one: C0's
+largest step is 0.196 / 0.217 / 0.177% (row 0.2%; open at ss_cold, with its analysis and three
+attempts in `signoff/pending`), 0.199% at most over 20 mismatch samples at tt. Among the others:
+charge window at lock +29.0 / +22.8 / +10.9 ps (row +-50 ps), plate memory 1.2 / 0.9 / 19.4 ppm
+(row 100 ppm), I_C/I_R drift of the bias alone 0.074 / 0.118 / 0.119% (row 0.25%), the
+integrator's offset with VCTRL as low as 0.46 V at ff_hot, 1.62 V 0.29 mV (row 0.5 mV). The drawn
+cells' own configurations (`signoff/sibtick_gen.toml`, `signoff/sibtick_kdist.toml`: DRC, LVS,
+their locked rows on the extracted cell, a planted fault) end in SIGNOFF PASS. The design notes
+give every figure with its bench, the crossings and the cost of CI; the datasheet (doc/) the
+user's view and its curves.
 
 ## Sign-off
 
@@ -82,8 +85,9 @@ that failed stands in `signoff/pending`.
 ## Set-up
 
 Run the main job, the locked loop at the typical corner (prints frequency, settling time, lock
-error and power; 6.5 minutes of one thread on the design machine, 2026-12-22; the design notes,
-"Run time and CI", give the cost of every whole-loop run):
+error and power; one 4.1 us whole-loop run with gen and kdist extracted, about 65 s of one idle
+thread a microsecond on the design machine, so about 5 minutes, estimated from a 0.6 us run of
+2026-12-22; the design notes, "Run time and CI", give the cost of every whole-loop run):
 
     make loop
 

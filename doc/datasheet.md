@@ -1,12 +1,13 @@
 # Sibtick datasheet
 
-32 MHz RC frequency-locked clock for the always-on domain of a SKY130 SoC. First cut: every figure
-below is from the schematic (xschem netlists with junction areas and estimated wire loads, the
-phase logic synthesized to sky130_fd_sc_hd), simulated in ngspice by `signoff run
-signoff/sibtick.toml` on 2026-12-22 (the run that CI makes), unless a line says otherwise. Only
-the bias generator is drawn so far; its extracted netlist is signed off on its own (see Layout),
-while the whole-loop figures still use its schematic. The calibration logic (SAR) is not built:
-CODE, TC1 and TC2 are pins here. Open items stand in `signoff/pending`.
+32 MHz RC frequency-locked clock for the always-on domain of a SKY130 SoC. Every figure below is
+from ngspice at transistor level, with the bias generator (sibtick_gen) and the current
+distribution (sibtick_kdist) drawn and their extracted netlists (capacitance) in every bench,
+the whole loop included; the other cells are schematics (xschem netlists with junction areas and
+estimated wire loads; the phase logic synthesized to sky130_fd_sc_hd). Source: `signoff run
+signoff/sibtick.toml` in CI_RUN_SOURCE, unless a line says otherwise. The
+calibration logic (SAR) is not built: CODE, TC1 and TC2 are pins here. Open items stand in
+`signoff/pending`.
 
 ## Function
 
@@ -23,8 +24,8 @@ by two.
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V |
 | EN | in | high: the loop runs; low: the analog path is held and the phase logic reset (CLK_OUT low). The bias generator runs from supply-up |
-| CODE[8:0] | in | C0 trim: C = C(0) + code x LSB; taken in at the next discharge phase. Typical corner: 32 MHz near code 177 |
-| TC1[4:0] | in | first-order TC trim of I_C/I_R, 10.5 ppm/K a step, typical optimum 16 (the whole-loop figures below were taken at 15, before the refit) |
+| CODE[8:0] | in | C0 trim: C = C(0) + code x LSB; taken in at the next discharge phase. Typical corner: 32.006 MHz at code 178 |
+| TC1[4:0] | in | first-order TC trim of I_C/I_R: 0.137 unit of PTAT current into I_C a step, 10.5 ppm/K (the K-fit's model), typical optimum 16 |
 | TC2[2:0] | in | second-order TC trim (R_BC), 1/4-unit steps, typical optimum 4 |
 | CLK_OUT | out | 32 MHz, 50% duty (divide-by-two) |
 
@@ -37,40 +38,50 @@ VDD 1.62 to 1.98 V, -40 to 125 C. Corners simulated: tt (1.8 V, 27 C), ss_cold (
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Output frequency, typical code 177 | locked, 4 us after EN | 31.985 | 24.612 | 43.195 | MHz |
-| Output frequency, code 0 | -40 / 125 C | - | 34.09 / 33.98 | 56.79 / 56.72 | MHz |
-| Output frequency, code 511 | -40 / 125 C | - | 16.14 / 16.18 | 29.66 / 29.88 | MHz |
-| Code for 32 MHz (from C0's law) | 27 C | 177 | 19 | 415 | - |
-| C0 step, largest | all 511 steps (c0 bench with the core's VC wire) | 0.196 | 0.217 | 0.177 | % |
+| Output frequency, typical code 178 | locked, 4 us after EN | 32.006 | 24.619 | 43.254 | MHz |
+| Output frequency, code 0 | -40 / 125 C | - | 34.20 / 34.10 | 56.92 / 56.89 | MHz |
+| Output frequency, code 511 | -40 / 125 C | - | 16.16 / 16.21 | 29.67 / 29.88 | MHz |
+| Code for 32 MHz (the drift and supply benches' code) | 27 C, found by one whole-loop run and C0's law | 178 (32.006 MHz) | 20 (32.75 MHz) | 417 (32.59 MHz) | - |
+| C0 step, largest | all 511 steps (c0 bench) | 0.196 | 0.217 | 0.177 | % |
 | C0 step under mismatch, largest | all 511 steps, 20 samples, tt | 0.199 | - | - | % |
-| Frequency drift | -40 to 125 C, at the 32 MHz code, TC codes 15 / 4 | 0.069 | 0.207 | 0.394 | % |
-| Supply sensitivity | 1.62 and 1.98 V against 1.80 V, 27 C | 0.043 | 0.078 | 0.011 | % |
-| Settling | EN to within 0.2% of final | 0.69 | 0.92 | 0.59 | us |
-| Code-step overshoot | 177 -> 209 / 448 -> 480 | 0.01 / 0.02 | 8.7 at 448 -> 480 (no lock proof) | 0.06 / 0.03 | % |
-| Supply current, locked | average of the last 1 us | 188 | 162 | 225 | uA |
-| Power, locked | | 338 | 262 | 446 | uW |
+| Frequency drift | -40 to 125 C, at the code above, TC codes 16 / 4 | DRIFT_TT | DRIFT_SS | DRIFT_FF | % |
+| Supply sensitivity | 1.62 and 1.98 V against 1.80 V, 27 C | SUP_TT | SUP_SS | SUP_FF | % |
+| Settling | EN to within 0.2% of final | 0.67 | 0.94 | 0.59 | us |
+| Lock error | largest \|V_C - V_R\| at mid-INT, last 32 cycles | 0.35 | 0.44 | 1.32 | mV |
+| Code-step overshoot | 178 -> 210 / 448 -> 480 | 0.11 / 0.36 | 0.08 / 6.65 | 0.18 / 0.23 | % |
+| Supply current, locked | average of the last 1 us | 189 | 162 | 227 | uA |
+| Power, locked | | 340 | 263 | 449 | uW |
 | Supply current, EN low | bias generator and current distribution (kdist_en) | 94.2 | 94.3 | 87.6 | uA |
-| CLK_OUT duty cycle | CK64 64 MHz, phase_timing | 50.02 | 50.02 | 49.96 | % |
+| CLK_OUT duty cycle | CK64 64 MHz, phase_timing | 49.94 | 49.82 | 49.88 | % |
 | Bias start-up | least branch current after a 1 ms supply ramp | 2.26 | 1.61 | 1.85 | uA |
 
 Supply current is power over the corner's supply (1.8, 1.62, 1.98 V). The standby figure is from
 a block bench of the bias cells; the integrator's preset draws about 5 uA more while EN is low.
-The code-step line at ss_cold is read from the frames of a run whose lock proof fails for lack of
-frames after the step (design notes, whole loop, failure 6).
+The code for 32 MHz is the one the drift and supply benches find and hold: one whole-loop run at
+the typical code, then C0's law with one constant from tt, so at the slow and fast corners it
+lands within 2.3% of 32 MHz, not on it (the calibration logic, not built, would trim to the
+reference). Mismatch (20 and 10 fixed-seed samples at tt): the generator's OTA offsets 1.19 and
+1.59 mV sigma, I_C/I_R 0.25% sigma at 27 C (design notes, bias blocks, "Mismatch").
+
+Beyond the three corners, `make crossings` ran every block and the bracket at the crossings of
+process, passives and supply (design notes, "Crossings"): at slow transistors with low R and C,
+-40 C, 1.62 V, the IC node sits at 0.627 V, above the 0.6 V its cascode needs (open).
 
 ## Curves
 
-Frame frequency from EN at the typical code (loop bench, the CI run above; each point is one
-frame of 4 output cycles; the ss_cold and ff_hot parts run at their own, untrimmed frequency):
+Frame frequency from EN at the typical code (loop bench; each point is one frame of 4 output
+cycles; the ss_cold and ff_hot parts run at their own, untrimmed frequency):
 
 ![settling](img/settling.png)
 
-Frequency against temperature at each corner's 32 MHz code (drift bench, same run; the code is
-found at 27 C from the c0 bench's law, so the 27 C value is near, not at, 32 MHz):
+Frequency against temperature at each corner's 32 MHz code (drift bench; the 27 C value is near,
+not at, 32 MHz, as above):
 
 ![drift](img/drift.png)
 
-Both made by `make plots` (scripts/plots.tcl) from the raw files of that run.
+Both made by `make plots` (scripts/plots.tcl) from the raw files of the `signoff run` of
+2026-12-22 in the design notes ("Run time and CI"; gen and kdist extracted, drift runs of 4.1 us,
+whose figures lie within 0.006% of CI's 3.1 us runs).
 
 ## Layout
 
@@ -90,7 +101,7 @@ PTAT and CTAT units and the IB units interleaved about the array's centre (commo
 dummies at the ends); then the TC1 trim column (bits mirrored about its middle), the bit slices
 with the EN inverters, and the output switches. DRC clean and an LVS match; its extracted netlist
 holds the bias drift row at every corner (`signoff run signoff/sibtick_kdist.toml`, 2026-12-22:
-drift of (I_C/I_R)/R0 over -40..125 C 0.081 / 0.122 / 0.102% at tt / ss_cold / ff_hot, row
+drift of (I_C/I_R)/R0 over -40..125 C 0.073 / 0.116 / 0.122% at tt / ss_cold / ff_hot, row
 <= 0.8%).
 
 ![sibtick_kdist layout](img/sibtick_kdist_layout.png)
@@ -99,7 +110,6 @@ Made by `make layout-png` (scripts/layout_png.tcl) from the GDS of `make layout`
 
 ## Not characterised yet
 
-Jitter (no .noise run yet), mismatch beyond one 10-sample run of the bias blocks, the crossings
-(slow and cold with fast passives and the reverse), calibration (the SAR is not built: accuracy
-after trim comes from the model, which is not built either), and the whole loop on extracted
-layout.
+Jitter (no .noise run yet); calibration (the SAR is not built: accuracy after trim comes from the
+model, which is not built either); the other cells drawn (sibtick_rc, sibtick_c0, the integrator,
+V-to-I, VCO and phase logic are simulated from their schematics).

@@ -93,9 +93,18 @@ of a modified copy of a deck, not kept.
 
 ### Whole-loop figures
 
-CI run of 2026-12-22 (`signoff run signoff/sibtick.toml` on a clean clone, schematic; tt at
-1.8 V, 27 C, ss_cold ss at 1.62 V, -40 C, ff_hot ff at 1.98 V, 125 C, unless the row says).
-Every frequency carries its lock proof.
+Now (gen and kdist extracted, second-cut front end, refitted kdist at TC1 16 / TC2 4, typical code
+178): the `signoff run` of 2026-12-22 in "Run time and CI" (its table gives the figures at every
+corner; drift and supply there from 4.1 us runs, CI's 3.1 us runs read within 0.006%). Against the
+first cut's CI run (schematic, code 177, TC1 15), kept below: f at tt 32.006 MHz; lock error 0.35 /
+0.44 / 1.32 mV (first cut 0.12 / 0.08 / 0.40: at ff_hot it grew with the extraction, inside the
+proof's 2 mV; its source, the drawn bias lines or IC's doubled capacitance, is not isolated);
+settle 0.671 / 0.943 / 0.586 us; drift 0.084 / 0.180 / 0.419%; supply 0.032 / 0.069 / 0.008%;
+stab_fll 0.105 / 0.356 at tt, 0.084 / 6.65 at ss_cold, 0.177 / 0.228 at ff_hot (%, row 20%).
+
+The first cut's CI run (2026-12-22, `signoff run signoff/sibtick.toml` on a clean clone,
+schematic; tt at 1.8 V, 27 C, ss_cold ss at 1.62 V, -40 C, ff_hot ff at 1.98 V, 125 C, unless the
+row says). Every frequency carries its lock proof.
 
 | bench | figure | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -109,15 +118,14 @@ Every frequency carries its lock proof.
 | supply | dvdd_pct, 1.62 / 1.98 V against 1.80 V, 27 C | `supply` <= 0.25% | 0.043 | 0.078 (code 19) | 0.011 (code 415) |
 | step | overshoot_pct, 177 -> 209 / 448 -> 480 | `stab_fll` <= 20% | 0.013 / 0.022 | 0.040 / 9.28 (step 1.2 us after EN, `signoff sim` of 2026-12-22; failures 6, 7) | 0.060 / 0.033 |
 
-Drift at each temperature (MHz, -40 / 0 / 27 / 85 / 125 C): tt 31.982 / 31.995 / 31.985 / 31.963 /
-31.991; ss_cold 32.740 / 32.739 / 32.716 / 32.656 / 32.649; ff_hot 32.582 / 32.618 / 32.626 /
-32.655 / 32.754. The trimmed code comes from C0's law with one constant (kc0 = 507, from the c0
-bench at tt), so a trimmed corner lands within 2.3% of 32 MHz, not on it; the drift is taken
-against its own 27 C value. The fast corner's rise above 85 C (+0.3% from 85 to 125 C) is the
-largest term: its causes and the refit are in the bias section (the review's DR15); a whole-loop
-check with the refit read +0.275% there. These figures are the first cut's: the second-cut front
-end, the refitted kdist and the new typical TC1 code (16; the whole-loop decks still set 15) have
-not been through the drift, supply and step decks.
+The first cut's drift at each temperature (MHz, -40 / 0 / 27 / 85 / 125 C): tt 31.982 / 31.995 /
+31.985 / 31.963 / 31.991; ss_cold 32.740 / 32.739 / 32.716 / 32.656 / 32.649; ff_hot 32.582 /
+32.618 / 32.626 / 32.655 / 32.754. The trimmed code comes from one whole-loop run at the typical
+code and C0's law with one constant (the trim search), so a trimmed corner lands within 2.3% of
+32 MHz, not on it; the drift is taken against its own 27 C value. The fast corner's rise above
+85 C (+0.3% from 85 to 125 C then) is the largest term: its causes and the refit are in the bias
+section (the review's DR15); with the refit and the extracted core it is +0.28% (32.638 -> 32.730
+MHz), and the drift at ff_hot 0.419%.
 
 ### Loop gain per corner and code (from block runs)
 
@@ -251,14 +259,26 @@ one ngspice thread each, and waits for all; any failed run fails the bench):
 |---|---|---|---|
 | loop | 1 x 4.1 (deck) | 1 | 3 x 4.1 = 12.3 |
 | bracket | codes 0 and 511 side by side, at ss_cold and ff_hot, -40 and 125 C | 1 | 8 x 4.1 = 32.8 |
-| drift | search 1.6, then -40, 0, 27, 85, 125 C side by side | 2 | 3 x (1.6 + 5 x 4.1) = 66.3 |
-| supply | search 1.6, then 1.62, 1.80, 1.98 V side by side (27 C) | 2 | 3 x (1.6 + 3 x 4.1) = 41.7 |
-| step | 177 -> 209 and 448 -> 480 side by side | 1 | 6 x 4.1 = 24.6 |
-| all | 47 runs | 2 | 177.7 |
+| drift | search 1.6, then -40, 0, 27, 85, 125 C side by side (3.1 us each) | 2 | 3 x (1.6 + 5 x 3.1) = 51.3 |
+| supply | search 1.6, then 1.62, 1.80, 1.98 V side by side (27 C, 3.1 us each) | 2 | 3 x (1.6 + 3 x 3.1) = 32.7 |
+| step | 178 -> 210 and 448 -> 480 side by side | 1 | 6 x 4.1 = 24.6 |
+| all | 47 runs | 2 | 153.7 |
 
-Within the budget of 178 us now and 190 us with the model-agreement bench's 3 x 4.1 us
-(190.0 us). At the chosen cost, 177.7 us is about 17,000 s of one thread here, against about
-34,000 s at the first cut's.
+With the model-agreement bench's 3 x 4.1 us still to come, 166.0 us against the budget of 190 us.
+The drift and supply runs were 4.1 us until the extracted core doubled a run's cost (below); they
+are now 3.1 us, from the runs of 2026-12-22 in the next paragraph but one.
+
+**How long the trimmed runs must be.** Each of the 24 drift and supply runs of the `signoff run` of
+2026-12-22 below (4.1 us, extracted gen and kdist) was read again by scripts/freq.tcl cut at 2.6
+and 3.1 us: a shorter run of the same deck is the same simulation up to its end (same step limit
+and breakpoints), so the cut files are what the shorter runs give. At 3.1 us every run passes the
+lock proof, the last 8 frames within 0.019% at most (supply at ff_hot, 1.62 V; limit 0.05%), and
+f lies within 0.006% of the 4.1 us figure (drift_pct moves by under 0.01 points at every corner).
+At 2.6 us all five ss_cold drift runs fail the proof (spread 0.053-0.105%: the slow corner's
+creep after the first lock). The bracket runs stay 4.1 us: at ss_cold code 511 (16 MHz, 250 ns
+frames) the proof fails at 3.1 us (0.45-0.81%) and passes at 4.1 us; code 0 at ss_cold 125 C fails
+at 2.6 us. The loop and step runs keep 4.1 us (the settle figure, the datasheet curves, and 8
+frames after the step at ss_cold's code 480).
 
 **The benches, each run once** (`signoff sim signoff/sibtick.toml BENCH --corner C`, schematic,
 chosen tolerances, 2026-12-22; wall time of the bench, CPU time of each run; machine load 2-6):
@@ -311,13 +331,33 @@ set the TC (6 / 64 / 9.5 / 58.375). Cutting the run lengths of the bracket, drif
 is the other lever (below).
 
 **Time-outs.** Each whole-loop bench's `minutes` is at least six times its own run time on this
-machine as CI runs it (its runs side by side), at its costliest corner, ff_hot, taken from the
-runs above (ff_hot's 4.1 us run: 11.5 min of wall time in a group of four on a loaded machine):
-loop 70 (one run, 11.5 min), bracket 70 (two side by side, 11.0 min at ff_hot, -40 C, code 0),
-step 70 (two side by side, about 11.5 min at ff_hot), supply 100 (search of 1.6 us, about 4 min
-at ff, then three side by side, about 12: 16 min), drift 110 (search, then five side by side:
-about 16-18 min). A 4.1 us run that took 5.5 min on the kit notes' machine took 28 min on the
-slower one with seven beside it: a factor of 5, inside the margin of six.
+machine in a `signoff run` of every bench at once, as CI makes it, with gen and kdist extracted
+(2026-12-22, the run whose figures follow; the machine also carried the crossings' runs, load 22-27
+on 8 cores, so these times are long): loop 35.9 min at ff_hot -> 220; bracket 63.4 min at ff_hot,
+-40 C (code 0, CK64 113 MHz) -> 390; drift 73.3 min at ff_hot (runs of 4.1 us then) -> 450;
+supply 69.2 min at ff_hot -> 420; step 54.0 min at tt -> 330. The first cut's CI had a 4.1 us run
+take 5.5 min on the kit notes' machine and 28 min on the slower one with seven beside it: a factor
+of 5, inside the margin of six.
+
+**The run of 2026-12-22 on this machine** (`make test` in the working tree at the commit before
+the 3.1 us runs, after the first CI run with the extracted cells failed on the c0 rows; not a clean
+clone; the crossings ran beside it). Whole-loop figures, extracted gen and kdist, typical code 178:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| loop: f (MHz), settle (us), verr (mV), power (uW) | 32.0057, 0.671, 0.347, 339.6 | 24.6194, 0.943, 0.444, 262.6 | 43.2537, 0.586, 1.316, 448.9 |
+| drift: code, f at -40 / 0 / 27 / 85 / 125 C (MHz), drift_pct | 178; 31.985 / 32.007 / 32.006 / 31.996 / 32.033; 0.084 | 20; 32.768 / 32.772 / 32.752 / 32.696 / 32.693; 0.180 | 417; 32.535 / 32.582 / 32.593 / 32.638 / 32.730; 0.419 |
+| supply: f at 1.62 / 1.80 / 1.98 V (MHz), dvdd_pct | 31.996 / 32.006 / 32.016; 0.032 | 32.752 / 32.770 / 32.793; 0.069 | 32.589 / 32.591 / 32.593; 0.008 |
+| step: 178 -> 210 / 448 -> 480 overshoot (%) | 0.105 / 0.356 | 0.084 / 6.65 | 0.177 / 0.228 |
+| bracket: code 0 / 511 at -40 C; at 125 C (MHz) | - | 34.199 / 16.155; 34.103 / 16.211 | 56.915 / 29.670; 56.894 / 29.883 |
+
+CPU of a run (ngspice, s) in that run, up to 25 whole-loop runs at once on 8 cores: 908-1043 a
+loop run, 673-1644 a bracket run (the most at ff_hot, -40 C, code 0), 906-1105 a drift run,
+974-1057 a supply run, 830-1014 a step run, 292-428 a trim search. The signoff verdict: SIGNOFF
+OPEN sibtick (every failed item pending: the SAR, model and flow rows, c0_step at ss_cold), SIGNOFF
+PASS sibtick_gen and sibtick_kdist.
+
+**The CI run with the 3.1 us runs.** CI_COST below.
 
 **CI's cost, printed.** Every deck ends with `shell tclsh $ROOT/scripts/ngcpu.tcl`, which prints
 the CPU time and the start and end of the ngspice process that runs it (from /proc; ngspice's own
@@ -832,6 +872,21 @@ count that steps on the rising edges that leave an odd state; all 8 codes lie on
     r0_27_kohm 12.642; f_code0_mhz 34.247 / 34.089, f_full_mhz 16.215 / 16.220, the largest step
     0.2169% at code 0 (as before the change: DR14's pending row).
 
+### kdist's drawn wiring on IC
+
+The front-end benches feed IC and IR through benches/kdist_out.spice, a copy of kdist's output
+stage (DR12). The extracted kdist (kdist_rout, 2026-12-22) gives its outputs 207 / 213 / 201 fF
+(I_C) and 190 / 199 / 183 fF (I_R) at tt / ss_cold / ff_hot against 94 / 100 / 88 fF of devices
+alone: the cascode drains c2 and r2 run through the whole unit array (the extraction puts 174 and
+162 fF of wire on them). The stand-in now carries that difference on its cascode drains, 113 fF
+for I_C and 97 fF for I_R, the same at every corner. Rerun (`signoff sim` of rc_window,
+phase_timing and rc_memory at tt, ss_cold and ff_hot; the c0 bench at the three corners with 20
+samples, 2026-12-22): the window at lock +29.0 / +22.8 / +10.9 ps (before +20.0 / +10.9 / +1.6;
+row +-50 ps), its slope win_slope_ps_v -6.1 / -6.6 / -5.9 ps/mV (before -3.1 / -3.4 / -3.0),
+rc_memory 1.16 / 0.89 / 19.4 ppm, phase_timing's window -1.5 / -1.6 / -0.9 ps and no glitch, and
+every c0 figure the same to the printed digit (C0's steps are ratios of charge times). The
+doubled slope doubles the window's term that follows I_C/I_R (signoff/pending: dump_level).
+
 ### sibtick_c0 figures (benches/c0.sp)
 
 C is measured as charge over voltage from V0 to V_C = 0.45 V with the switches in place (the
@@ -1069,8 +1124,8 @@ first cut 0.37 and 17.0 ppm at tt and ff_hot in the current bench; row 100 ppm).
 
 ### Not done
 
-- Mismatch: the c0 bench only (20 samples at tt). No crossings (ss with low passives, ff with
-  high), no layout.
+- Mismatch: the c0 bench only (20 samples at tt). The crossings ran once (Crossings), with the
+  front-end stand-in before the drawn kdist's wiring; no layout of the front end.
 - The integrator's sampling capacitor is not on VC in these block benches (the whole loop has it).
 - Phase logic: no static timing of the latches (their order is argued from thresholds in the RTL
   and checked on transistors with 0.5 ns clock edges at the three corners); no layout, so PHI_CH
@@ -1288,7 +1343,17 @@ Block benches (the rows' figures; limits are the project rows' at the signed-off
 | int_loop pm (deg) / vos at VCTRL 0.46 V (mV) | 81.4 / 1.44 | 79.9 / 0.29 | 86.1 / 1.38 | 81.6 / 0.32 | 83.1 / 0.72 | 80.5 / 0.29 | >= 45 / +-0.5 at ff_hot |
 | c0 f_code0 / f_full (MHz, R0 C by the kit's law, -40 C) | 34.28 / 16.21 | 56.71 / 29.69 | 56.52 / 30.15 | 56.52 / 30.15 | 34.28 / 15.97 | 34.28 / 15.97 | >= 33.87 / <= 30.16 |
 | c0 f_code0 / f_full at 125 C | 34.13 / 16.22 | 56.43 / 29.69 | 56.22 / 30.15 | 56.22 / 30.15 | 34.14 / 15.97 | 34.14 / 15.97 | same |
-CROSSINGS_BLOCKS_REST
+| rc_window win_lock (ps, I_C = I_R) | 12.4 | 48.3 | 47.1 | **84.6** | 21.5 | 30.9 | +-50 |
+| rc_window res0 / res511 (ppm) | 13.0 / 0.001 | 21.6 / 0.080 | 2.7 / 0.001 | **173.9** / 0.032 | 10.4 / 0.001 | **305.6** / 0.124 | <= 100 |
+| rc_window ic_plan (V) / overdrive (mV) | 0.568 / 737 | 0.415 / 767 | **0.627** / 377 | 0.427 / 711 | 0.582 / 433 | 0.401 / 767 | <= 0.6 / >= 350 |
+| c0 largest step (%, code) | **0.217** (0) | 0.177 (7) | 0.171 (0) | 0.169 (1) | **0.224** (0) | **0.222** (0) | <= 0.2 |
+| phase_timing glitches / window (ps) at CK64 64 MHz | 0 / +0.2 | 0 / -1.0 | 0 / -1.6 | 0 / -1.0 | 0 / -2.8 | 0 / -1.0 | 0 |
+| vco_tune CK64 at VCTRL 0.8 / 1.2 / 1.4 V (MHz) | 37.2 / 70.6 / 87.4 | 100.5 / 165.5 / 191.8 | 53.4 / 110.9 / 135.0 | 77.9 / 139.9 / 161.3 | 49.1 / 87.1 / 105.5 | 68.7 / 108.7 / 125.9 | - |
+| vco_floor f_floor (MHz, VCTRL at its floor) | 12.4 | 28.8 | 14.7 | 20.4 | 17.3 | 23.0 | - |
+
+(Bold: outside the row's limit. The c0 bench's own bracket figures are in the rows above; the
+rows judge them only at ss_cold and ff_hot. The window and the residues are from the stand-in
+without the drawn wiring.)
 
 What the crossings showed, and what was done:
 - **IC's headroom with slow transistors and low R (ss_rclow_cold)**, the case the plan expected:
@@ -1303,8 +1368,29 @@ What the crossings showed, and what was done:
   code 511 locks lowest, 0.72 mV; the bracket runs' lock error is the figure that counts.
 - kdist's output resistance is least at ff_hot_lv, 50.9 MOhm at 0.6 V (row 50 MOhm, judged at
   ss_cold); the generator's loops keep 69.7 deg or more.
+- The charge window at slow transistors, low R and C and 125 C reads +84.6 ps at lock with
+  I_C = I_R (row +-50 ps at the signed-off corners), and the discharge leaves 174 ppm at code 0
+  there and 306 ppm at fast transistors with high R and C at 125 C (row 100 ppm): both hot
+  crossings, where leakage and the switch resistances move apart. Not mended here; listed in
+  signoff/pending (`crossing_window_hot`); the bracket runs give the whole loop there.
+- C0's largest step passes 0.2% at every crossing with high capacitors (0.217-0.224% at code 0),
+  as at ss_cold: the same cause, the unit's share of C(0) at the high cap corner (pending row
+  `c0_step` and its analysis).
+- The VCO reaches CK64 113 MHz (code 0 at ss with low C) at VCTRL about 1.21 V at ss_rclow_cold;
+  whether the integrator gets there at 1.62 V is the bracket run's question.
 
-CROSSINGS_BRACKET
+Bracket bench (whole loop, codes 0 and 511; each frequency with its lock proof), 2026-12-22:
+
+| crossing | code 0 at -40 / 125 C (MHz) | code 511 at -40 / 125 C (MHz) | largest verr (mV) | rows |
+|---|---|---|---|---|
+| ss_cold_hv | 34.251 / 34.156 | 16.162 / 16.212 | 0.99 (code 0, 125 C) | met (>= 33.6, <= 30.4) |
+
+Only the first of the four bracket crossings finished in this session: the runs at ff_hot_lv,
+ss_rclow_cold and ff_rchigh_cold (12 whole-loop runs, with the VCO's top at ss with low C, the IC
+headroom case and DR19's case at ff with R and C high) shared the machine with the CI run and were
+stopped unfinished, so their whole-loop results are not recorded here. DR19's own case is held by
+the project row `int_offset_low` (its cause, fixed at the integrator). The three stand in
+signoff/pending (`crossings_bracket`).
 
 ## Open items in one place
 
@@ -1312,26 +1398,31 @@ The rows and parts not met or not built stand in `signoff/pending`, which CI pri
 those, seen in these runs and left as they are for now:
 - Standby current with EN low: 94 uA at tt (gen and kdist keep running, their outputs steered to
   VSS, so that EN does not kick the bias lines).
-- The charge window is +20 / +11 / +2 ps at lock with I_C = I_R (row +-50 ps), but follows
-  I_C/I_R through IC's ~120 fF: about +70 ps at ff_hot's 125 C at the loop's ratio, a TC that the
-  K-fit takes in (front end; signoff/pending: dump_level). It moves about 14 ps per fF of
-  difference between the PHI_CH and PHI_CHB wires: the two must be drawn alike.
-- IC reaches 0.599 V at ss_cold against the 0.6 V that I_C's cascode needs (row `rc_ic_range`;
-  0.609 V for a gate delay at the close of the window in kdist_en), and the steering overdrive is
-  377 mV against 350 mV: thin margins at the slow corner.
+- The charge window is +29 / +23 / +11 ps at lock with I_C = I_R (row +-50 ps, with the drawn
+  kdist's wiring in the output stand-in), but follows I_C/I_R through IC's capacitance, which the
+  drawn kdist doubles to about 210 fF: a TC that the K-fit takes in with the schematic's smaller
+  C_IC (signoff/pending: dump_level). The window moves about 14 ps per fF of difference between
+  the PHI_CH and PHI_CHB wires: the two must be drawn alike.
+- IC reaches 0.599 V at ss_cold against the 0.6 V that I_C's cascode needs (row `rc_ic_range`),
+  and 0.627 V at the crossing of slow transistors with low R and C (signoff/pending:
+  crossing_ic_headroom); the steering overdrive is 377 mV against 350 mV at ss_cold.
+- The lock error at ff_hot is 1.32 mV on the extracted core (0.40 mV on the schematic), inside the
+  proof's 2 mV; not traced to its source.
 - The integrator's transfer leaves 26-47% of its step at CK64 125 MHz (g falls with it at code 0
   on the fast corner, 0.39), its preset starts the ring 22% fast at ff_hot, and g at the typical
   code on the fast corner is 0.58, below the plan's 0.6.
 - The phase counter is a binary LSB with a 2-bit Gray (Johnson) upper state, all 8 codes on the
   cycle, rather than a plain binary count; the plan's requirement (fully decoded, every state
   legal, reset by EN) holds, as tests/phase.test checks.
-- The drift bench's code for 32 MHz comes from C0's law with one constant from tt, so the trimmed
-  corners run at 32.6-32.7 MHz rather than 32.0 MHz.
+- The trim search's code comes from one whole-loop run and C0's law with one constant, so the
+  trimmed slow and fast corners run at 32.5-32.8 MHz rather than 32.0 MHz.
 - After its first lock the loop's frequency still creeps, +0.03% over 1 us at tt and +0.05% at
-  ss, 27 C; its source (bias or integrator) is not found. It sets the trim search's length
-  ("Run time and CI").
-- CI's cost is measured here only bench by bench; its wall time on a machine 2.7 times slower a
-  thread, or with 2 cores, is not measured. CI prints it (scripts/cicost.tcl).
+  ss, 27 C; its source (bias or integrator) is not found. It sets the trim search's length and
+  the trimmed runs' 3.1 us ("Run time and CI").
+- CI's cost: a microsecond of the whole loop costs about twice as much with gen and kdist extracted
+  as on the schematic (the extraction's unit devices), about the first cut's cost and not the 65%
+  that was the goal; CI's wall time on a machine 2.7 times slower a thread, or with 2 cores, is not
+  measured, and on such a machine CI would pass the 120 min limit ("Run time and CI").
 
 ## Drawn cells: sibtick_gen
 
@@ -1460,7 +1551,9 @@ the configuration with gen_loop and gen_temp added, `signoff sim`, 2026-12-22): 
 
 ### Not done
 
-- No mismatch run on the extracted netlist.
+- Nothing more than the mismatch runs of the whole configuration (gen_loop, 20 samples, and
+  kdist_temp, 10, both with the extracted gen: bias blocks, "Mismatch") ran on the extracted
+  netlist.
 
 ## Drawn cells: sibtick_kdist
 
@@ -1622,7 +1715,7 @@ err_ctat_mv unchanged.
 
 ### Not done
 
-- The extracted distribution is not back in the whole loop, and sibtick_gen's configuration
-  still loads it as its schematic (pending: extracted_core).
+- The extracted distribution is in every bench of the whole configuration, the whole loop
+  included (2026-12-22); sibtick_gen's own configuration still loads kdist's schematic.
 - The spread of the periphery: the cell could shrink by about a fifth with the trim column, the
   slices and the switches packed closer.
