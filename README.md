@@ -39,7 +39,7 @@ Every figure below is from ngspice at transistor level with the bias generator (
 the current distribution (sibtick_kdist) drawn and extracted (capacitance) in every bench, the
 whole loop included; the other cells are xschem netlists with junction areas and estimated wire
 loads, and the phase logic is synthesized onto the kit's cell netlists. Source:
-`signoff run signoff/sibtick.toml` in CI_RUN_SOURCE. Corners: tt (1.8 V,
+`signoff run signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone (111.5 min of wall time on the design machine, which also ran crossing runs for its first hour). Corners: tt (1.8 V,
 27 C); ss_cold (ss, 1.62 V, -40 C, R and C high); ff_hot (ff, 1.98 V, 125 C, R and C low).
 Whole-loop figures carry their proof of lock. "Open" rows stand in `signoff/pending` with their
 reasons; the real-number model and the SAR logic are not built.
@@ -52,8 +52,8 @@ reasons; the real-number model and the SAR logic are not built.
 | power | locked, from VDD, last 1 us | <= 500 uW at tt | 339.6 | (262.6) | (448.9) | met |
 | bracket_code0 | code 0, at -40 / 125 C | >= 33.6 MHz | - | 34.199 / 34.103 | 56.915 / 56.894 | met |
 | bracket_full | code 511, at -40 / 125 C | <= 30.4 MHz | - | 16.155 / 16.211 | 29.670 / 29.883 | met |
-| drift | -40..125 C at the corner's 32 MHz code (178 / 20 / 417) | <= 0.8% | DRIFT_TT | DRIFT_SS | DRIFT_FF | met |
-| supply | 1.62 / 1.98 V against 1.80 V, 27 C | <= 0.25% | SUP_TT | SUP_SS | SUP_FF | met |
+| drift | -40..125 C at the corner's 32 MHz code (178 / 20 / 417) | <= 0.8% | 0.086 | 0.174 | 0.419 | met |
+| supply | 1.62 / 1.98 V against 1.80 V, 27 C | <= 0.25% | 0.034 | 0.067 | 0.008 | met |
 | stab_fll | overshoot, code steps 178 -> 210 / 448 -> 480 | <= 20% | 0.105 / 0.356 | 0.084 / 6.65 | 0.177 / 0.228 | met |
 | stab_int | integrator loop phase margin | >= 45 deg | 81.3 | 86.7 | 78.6 | met |
 | stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 86.9 / 76.8 | 87.0 / 69.4 | 86.8 / 82.8 | met |

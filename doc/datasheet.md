@@ -5,7 +5,7 @@ from ngspice at transistor level, with the bias generator (sibtick_gen) and the 
 distribution (sibtick_kdist) drawn and their extracted netlists (capacitance) in every bench,
 the whole loop included; the other cells are schematics (xschem netlists with junction areas and
 estimated wire loads; the phase logic synthesized to sky130_fd_sc_hd). Source: `signoff run
-signoff/sibtick.toml` in CI_RUN_SOURCE, unless a line says otherwise. The
+signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone (111.5 min of wall time on the design machine, which also ran crossing runs for its first hour), unless a line says otherwise. The
 calibration logic (SAR) is not built: CODE, TC1 and TC2 are pins here. Open items stand in
 `signoff/pending`.
 
@@ -44,8 +44,8 @@ VDD 1.62 to 1.98 V, -40 to 125 C. Corners simulated: tt (1.8 V, 27 C), ss_cold (
 | Code for 32 MHz (the drift and supply benches' code) | 27 C, found by one whole-loop run and C0's law | 178 (32.006 MHz) | 20 (32.75 MHz) | 417 (32.59 MHz) | - |
 | C0 step, largest | all 511 steps (c0 bench) | 0.196 | 0.217 | 0.177 | % |
 | C0 step under mismatch, largest | all 511 steps, 20 samples, tt | 0.199 | - | - | % |
-| Frequency drift | -40 to 125 C, at the code above, TC codes 16 / 4 | DRIFT_TT | DRIFT_SS | DRIFT_FF | % |
-| Supply sensitivity | 1.62 and 1.98 V against 1.80 V, 27 C | SUP_TT | SUP_SS | SUP_FF | % |
+| Frequency drift | -40 to 125 C, at the code above, TC codes 16 / 4 | 0.086 | 0.174 | 0.419 | % |
+| Supply sensitivity | 1.62 and 1.98 V against 1.80 V, 27 C | 0.034 | 0.067 | 0.008 | % |
 | Settling | EN to within 0.2% of final | 0.67 | 0.94 | 0.59 | us |
 | Lock error | largest \|V_C - V_R\| at mid-INT, last 32 cycles | 0.35 | 0.44 | 1.32 | mV |
 | Code-step overshoot | 178 -> 210 / 448 -> 480 | 0.11 / 0.36 | 0.08 / 6.65 | 0.18 / 0.23 | % |

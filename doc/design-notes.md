@@ -357,7 +357,7 @@ loop run, 673-1644 a bracket run (the most at ff_hot, -40 C, code 0), 906-1105 a
 OPEN sibtick (every failed item pending: the SAR, model and flow rows, c0_step at ss_cold), SIGNOFF
 PASS sibtick_gen and sibtick_kdist.
 
-**The CI run with the 3.1 us runs.** CI_COST below.
+**The CI run with the 3.1 us runs.** CI run of 2026-12-22 on a clean clone: 111.5 min of wall time, 43825 s of ngspice CPU over 139 runs, 153.7 us of whole-loop transient in 47 runs, longest chain 2; verdicts: SIGNOFF OPEN sibtick; SIGNOFF PASS sibtick_gen; SIGNOFF PASS sibtick_kdist (the machine also ran four of the crossings' whole-loop runs, at lower priority, for its first hour).
 
 **CI's cost, printed.** Every deck ends with `shell tclsh $ROOT/scripts/ngcpu.tcl`, which prints
 the CPU time and the start and end of the ngspice process that runs it (from /proc; ngspice's own
@@ -1422,7 +1422,8 @@ those, seen in these runs and left as they are for now:
 - CI's cost: a microsecond of the whole loop costs about twice as much with gen and kdist extracted
   as on the schematic (the extraction's unit devices), about the first cut's cost and not the 65%
   that was the goal; CI's wall time on a machine 2.7 times slower a thread, or with 2 cores, is not
-  measured, and on such a machine CI would pass the 120 min limit ("Run time and CI").
+  measured; by the figures here (2.7 times this machine's wall time) it would pass the 120 min
+  limit ("Run time and CI").
 
 ## Drawn cells: sibtick_gen
 

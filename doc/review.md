@@ -28,5 +28,5 @@ covers it, or its pending row in `signoff/pending`.
 | DR15 The fast corner's rise above 85 C | ff_hot's code 415 rose 0.30% from 85 to 125 C against C0's sign; the pending C0 term, fitted at the typical code, would have pushed it further | Block runs at 85 and 125 C: leakage off VC and the plates is small and of the other sign; causes are the fit's curvature, its one-segment R0 and the window term through IC; gen_temp and kdist_temp take sibtick_rc's R0, the K-fit takes each corner's C0(T) at its own code and the window term, kdist refitted (9.5 / 58.375 units, TC1 16, TC2 4) | Project rows `bias_ratio_drift`, `bias_ratio_typ` (kdist_temp), tests/kfit.test (per-corner C0, the window term, the refit runs); whole-loop check at ff_hot 85 / 125 C: +0.275% (design notes, bias blocks, DR15); the loop's own share (+0.08%, the integrator's lock point) goes with DR19; `drift` row at every corner, on the extracted core, with the whole-loop fixture at the refit's codes (TC1 16, TC2 4) |
 | DR16 The PNP pair cannot be a common centroid as netlisted | Q1 + Q2a-e as six devices: Q1 never on Q2's centroid; dummies added only in the layout fail LVS | Three PNP dummies (every terminal on VSS) in the schematic, Q1 in the middle of a 3 x 3 array, Q2 at (-1,0), (0,1), (1,1), (1,-1), (-1,-1); Kelvin force and sense wires at Q1's emitter; OTA input pairs as m = 2 halves drawn ABBA; R_BP and R_BC interleaved in one array with end dummies (layout/sibtick_gen.tcl) | signoff/sibtick_gen.toml (kind analog): DRC (KLayout deck and Magic), LVS, and the locked `startup` row on the extracted cell at every corner; the planted layout fault tests/faults/gen_q2_emitter_on_e1.patch (a Q2 unit's emitter on E1), caught by LVS; design notes, "Drawn cells: sibtick_gen" |
 | DR17 The res_high_po head has a TC | The c0 bench took R0 back to 27 C with the body TC alone (0.5% off at -40 C); the K-fit's R0 was one 1.41/46.5 resistor, not the cell's two segments | The c0 bench takes R(27 C)/R(T) from a bench copy of R0 (sibtick_rc's two segments, heads included) simulated at both temperatures; gen_temp and kdist_temp load I_R with sibtick_rc's own R0 | Project rows `c0_bracket_code0`, `c0_bracket_full` (c0 bench; at ss_cold R0 taken back to 27 C reads 12.642 kOhm from -40 C and from 125 C alike, `signoff sim` of 2026-12-22, design notes, front end, failure 20); rows `bias_ratio_drift`, `bias_ratio_typ` and the kdist configuration's `drift_bias` (kdist_temp with sibtick_rc); K-fit cases tests/cases/kfit/gen_temp_*.txt rerun with the cell's R0 |
-| DR18 CI passes only on a fast machine | 47 whole-loop runs, drift's six in series, 30 min time-outs: time-outs on a machine 2.7 times slower a thread; CI may get 2 cores | Whole-loop tolerances chosen from runs at every corner and both temperature ends (Gear, reltol 2e-4, vntol 1e-5, abstol 1e-11, noopiter, KLU): 48-52% of the first cut's cost a microsecond at tt on the schematic; bracket, step, drift and supply as command benches whose runs start side by side (scripts/loopruns.tcl), trim search of 1.6 us (scripts/trim.tcl); drift and supply runs 3.1 us (lock proof checked on 4.1 us runs cut at 3.1 us at every corner): 153.7 us in all; `minutes` at least six times each bench's run time here with the extracted core; CI prints its cost (scripts/cicost.tcl) and fails past 190 us or a chain of more than 2. Not met: with gen and kdist extracted a microsecond costs about twice the schematic's (kdist's unit devices), about the first cut's cost, not 65% of it; a CI on a machine 2.7 times slower a thread is not measured and would by these figures pass 120 min | .ci/run's last lines (CI_COST below); tests/trim.test, tests/cicost.test, tests/loopruns.test; design notes, the whole loop, "Run time and CI" (the cost before and after the extraction, the run lengths, the time-outs) |
+| DR18 CI passes only on a fast machine | 47 whole-loop runs, drift's six in series, 30 min time-outs: time-outs on a machine 2.7 times slower a thread; CI may get 2 cores | Whole-loop tolerances chosen from runs at every corner and both temperature ends (Gear, reltol 2e-4, vntol 1e-5, abstol 1e-11, noopiter, KLU): 48-52% of the first cut's cost a microsecond at tt on the schematic; bracket, step, drift and supply as command benches whose runs start side by side (scripts/loopruns.tcl), trim search of 1.6 us (scripts/trim.tcl); drift and supply runs 3.1 us (lock proof checked on 4.1 us runs cut at 3.1 us at every corner): 153.7 us in all; `minutes` at least six times each bench's run time here with the extracted core; CI prints its cost (scripts/cicost.tcl) and fails past 190 us or a chain of more than 2. Not met: with gen and kdist extracted a microsecond costs about twice the schematic's (kdist's unit devices), about the first cut's cost, not 65% of it; a CI on a machine 2.7 times slower a thread is not measured and would by these figures pass 120 min | .ci/run's last lines (CI run of 2026-12-22 on a clean clone: 111.5 min of wall time, 43825 s of ngspice CPU over 139 runs, 153.7 us of whole-loop transient in 47 runs, longest chain 2; verdicts: SIGNOFF OPEN sibtick; SIGNOFF PASS sibtick_gen; SIGNOFF PASS sibtick_kdist (the machine also ran four of the crossings' whole-loop runs, at lower priority, for its first hour)); tests/trim.test, tests/cicost.test, tests/loopruns.test; design notes, the whole loop, "Run time and CI" (the cost before and after the extraction, the run lengths, the time-outs) |
 | DR19 The lock point leaves the proof at a passive crossing | Code 511 with ff transistors and R and C high, 125 C, 1.62 V locked with V_C - V_R 2.07 mV at mid-INT | Cause found in a whole-loop run of the case: VCTRL locks at 0.46 V, where the integrator OTA's output cascode leaves saturation and the OTA holds VCTRL only with ~2 mV of input offset; MB2B 8/1 (was 1.33/1) lowers the fold nodes: 0.29 mV at 0.46 V, and in the same loop run V_C - V_R in INT -0.47 mV (was -2.03 mV) | Project row `int_offset_low` (int_loop's `vos_low_mv` at ff_hot, 1.62 V, VCTRL held at 0.46 V: 0.29 mV, row 0.5 mV; 1.57 mV before the fix); `make crossings` (its bracket run at ff with R and C high was stopped unfinished: pending item `crossings_bracket`); design notes, loop blocks, failure 11 |
