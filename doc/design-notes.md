@@ -884,7 +884,8 @@ phase_timing and rc_memory at tt, ss_cold and ff_hot; the c0 bench at the three 
 samples, 2026-12-22): the window at lock +29.0 / +22.8 / +10.9 ps (before +20.0 / +10.9 / +1.6;
 row +-50 ps), its slope win_slope_ps_v -6.1 / -6.6 / -5.9 ps/mV (before -3.1 / -3.4 / -3.0),
 rc_memory 1.16 / 0.89 / 19.4 ppm, phase_timing's window -1.5 / -1.6 / -0.9 ps and no glitch, and
-every c0 figure the same to the printed digit (C0's steps are ratios of charge times). The
+the c0 rows' figures the same to the printed digit (largest and smallest steps at the three corners,
+the largest over the 20 samples, C(0) and f_code0 at tt; C0's steps are ratios of charge times). The
 doubled slope doubles the window's term that follows I_C/I_R (signoff/pending: dump_level).
 
 ### sibtick_c0 figures (benches/c0.sp)
