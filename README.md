@@ -7,7 +7,9 @@ of a second current I_R across R0; a charge-transfer integrator drives the ring 
 agree, so f_OUT = 2 (I_C/I_R) / (R0 C0). I_R and I_C are mixed from BJT-defined PTAT and CTAT
 currents whose ratio cancels the first- and second-order temperature coefficients of R0 C0, with
 one resistor type (res_high_po) and MIM capacitors. A 9-bit C0 code trims the frequency against a
-1 MHz reference (the successive-approximation logic that sets it is not built yet).
+1 MHz reference at power-up: a successive-approximation FSM (sibtick_cal, SystemVerilog on
+sky130_fd_sc_hd) sets it, judged on a real-number model of the loop whose parameters come from
+block runs.
 
 ## Block diagram
 
@@ -29,7 +31,9 @@ one resistor type (res_high_po) and MIM capacitors. A 9-bit C0 code trims the fr
 
 Leaf cells are xschem schematics in `xschem/`; `spice/sibtick_core.spice` instantiates them; the
 phase logic is SystemVerilog in `rtl/`, synthesized by Yosys to sky130_fd_sc_hd and written as a
-SPICE subcircuit at build time. Benches are plain ngspice decks in `benches/`; the frequency,
+SPICE subcircuit at build time. The calibration logic (`rtl/sibtick_cal.sv`: RST_N, REF_CLK,
+CLK_OUT, EN -> CODE[8:0], DONE) runs in Icarus around the real-number model
+(`model/sibtick_model.sv`), and goes through the kit's stock OpenROAD flow by `flow/flow.tcl`. Benches are plain ngspice decks in `benches/`; the frequency,
 drift and K-fit measurements are Tcl scripts in `scripts/`. Design notes, with every design
 failure met, its cause and fix, are in the design notes (doc/); the review table of the plan's findings is beside them.
 
@@ -42,7 +46,9 @@ loads, and the phase logic is synthesized onto the kit's cell netlists. Source:
 `signoff run signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone (111.5 min of wall time on the design machine, which also ran crossing runs for its first hour). Corners: tt (1.8 V,
 27 C); ss_cold (ss, 1.62 V, -40 C, R and C high); ff_hot (ff, 1.98 V, 125 C, R and C low).
 Whole-loop figures carry their proof of lock. "Open" rows stand in `signoff/pending` with their
-reasons; the real-number model and the SAR logic are not built.
+reasons. The model, calibration and logic rows marked (S) are from `signoff sim
+signoff/sibtick.toml BENCH` on 2026-12-22 (cal: 20 mismatch samples at each corner; agree at tt);
+the design notes ("The model, the calibration logic and its flow") give them in full.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -58,9 +64,12 @@ reasons; the real-number model and the SAR logic are not built.
 | stab_int | integrator loop phase margin | >= 45 deg | 81.3 | 86.7 | 78.6 | met |
 | stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 86.9 / 76.8 | 87.0 / 69.4 | 86.8 / 82.8 | met |
 | startup | least branch current after a 1 ms supply ramp | >= 1.0 uA | 2.26 | 1.61 | 1.85 | met |
-| cal_error, drift_mismatch, cal_time | calibrated error, by the model | <= 0.3% | - | - | - | open: model and SAR not built |
-| model_agree | model against transistors | <= 0.3% | - | - | - | open: model not built |
-| logic_bench, logic_reset, flow_* | SAR logic, its benches and flow | 0 failures, slack >= 0 | - | - | - | open: SAR not built |
+| cal_error | model + SAR, error after calibration at -40..125 C, 20 samples a corner | <= 0.3% | 0.096 | 0.119 | 0.086 | met (S) |
+| model_agree | model against transistors at code 178 | <= 0.3% | 0.131 | 0.034 | 0.153 | met: tt by the agree bench (S); ss_cold and ff_hot from the model's corner runs against the loop figures above |
+| drift_mismatch (stretch) | calibrated at 27 C, CODE held, 20 samples | <= 0.5% | 0.442 | 0.583 | 0.712 | unmet (printed, gates nothing; in `signoff/pending`) |
+| cal_time (stretch) | EN to DONE | <= 800 us | 665.5 | 665.5 | 665.5 | met (S) |
+| logic_bench / logic_reset | self-checking bench around the model; unknown outputs after reset (RTL and gates) | 0 / 0 | 0 / 0 | - | - | met (S) |
+| flow_route / flow_setup / flow_hold | stock ORFS flow on sky130hd, slow and fast corners, 5% derate | 0 / >= 0 ns / >= 0 ns | 0 / 7.84 / 0.157 | - | - | met (S) |
 
 Figures in brackets are printed by the rows' benches at corners the row does not judge. The
 project's own rows (bias, C0, front end, phase logic) are met in the same run but one: C0's

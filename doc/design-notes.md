@@ -8,7 +8,7 @@ CI run of 2026-12-22 (`signoff run`, the whole loop), unless it says otherwise; 
 changed since (the integrator) name their run.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 125 C,
 R and C low). Figures of extracted layout stand only in the "Drawn cells" sections; the
-real-number model is not built. "Scratch" marks a run
+real-number model's figures stand in "The model, the calibration logic and its flow". "Scratch" marks a run
 of a modified copy of a deck, not kept.
 
 ## The whole loop
@@ -1393,6 +1393,186 @@ stopped unfinished, so their whole-loop results are not recorded here. DR19's ow
 the project row `int_offset_low` (its cause, fixed at the integrator). The three stand in
 signoff/pending (`crossings_bracket`).
 
+## The model, the calibration logic and its flow
+
+The calibration is judged on a real-number model of the loop (`model/sibtick_model.sv`), whose
+parameters come from block runs that each bench makes itself; the SAR (`rtl/sibtick_cal.sv`) runs
+on the model's CLK_OUT in Icarus. Transistor runs keep CODE on pins. Figures in this section are
+from `signoff sim signoff/sibtick.toml BENCH` on 2026-12-22 (gen and kdist extracted, the other
+cells schematic), unless a line names another run.
+
+### The model (model/sibtick_model.sv)
+
+Frame by frame, as in the architecture's equations, with t_ck = 1/f_ck64(VCTRL):
+
+    t_CH = 4 t_ck + t_win,   V_C = I_C t_CH / C0(code),   V_R = I_R R0
+    VCTRL += eta (C_S / C_INT) (V_C - V_R - V_os)        (held inside the clamps)
+    C0(code) = C(0) + the increments of the set bits
+
+so at lock f_OUT = 2 / (C0 (I_R R0 + V_os) / I_C - t_win). Every quantity is interpolated in
+temperature between the parameter file's rows (-40, 0, 27, 85, 125 C); the VCO curve linearly in
+VCTRL. CLK_OUT is CK64/2; while EN is low CLK_OUT is low and VCTRL sits at the preset. The model
+reads its file once (from its PARAMS parameter or a +PARAMS plusarg) and stops with $fatal on any
+line it cannot read, a missing row or field, or no final `end` (tests/model.test).
+
+The parameter deck (`benches/params.sp`, run by `scripts/params.tcl`, which writes the file) is one
+ngspice process that sources six parts in turn, each the corner's header, the cells as signoff
+netlists them and one shortened block bench; under mismatch each part carries the sample's draw:
+
+| part | from | gives | left out |
+|---|---|---|---|
+| params_bias | kdist_temp (op at each T) | I_R, I_C (TC1 16, TC2 4), R0 = V_R/I_R | - |
+| params_c0 | c0 (its method, one transient a code) | C(0) and the nine increments at the corner's temperature, charged to V_R(T); C(0) and C(511) at the others | the increments' own TC (scaled by C(511) - C(0)) |
+| params_win | rc_window (chain a against r1) | t_win at the corner's temperature with the lock's currents and period; its slope against the dump level less V_R, for the other temperatures | the phase logic's delay TC; frame 1, steps of 0.1 ns (16.0 against 20.0 ps at tt) |
+| params_int | int_xfer, 10 frames, phases from sources | eta, C_S/C_INT, preset | eta's change with the frame rate |
+| params_intdc | int_loop (op at each T) | V_os (the OTA's DC offset; under mismatch the sample's), clamps | the switches' charge injection (at most 0.015% of f by int_xfer) |
+| params_vco | vco_tune | CK64 against VCTRL, 8 points a temperature | - |
+
+One run costs 40-48 s of ngspice CPU at the corners without mismatch and 50-76 s with it (the 60
+cal runs of the mismatch run below averaged 53.7 s, side by side on a loaded machine); rc_window
+alone takes 137 s at one temperature, which is why the window is taken at one temperature and
+moved along its measured slope (6.1 ps/mV at tt).
+
+Model against the transistors (the model's f from the parameter deck at each corner, no mismatch;
+the transistors' from the loop and bracket benches of the CI run of 2026-12-22, extracted gen and
+kdist):
+
+| corner, code, T | model (MHz) | transistors (MHz) | difference |
+|---|---|---|---|
+| tt, 178, 27 C | 31.963 | 32.006 (agree bench: 32.005) | -0.135% (agree: -0.131%) |
+| ss_cold, 178, -40 C | 24.611 | 24.619 | -0.034% |
+| ff_hot, 178, 125 C | 43.188 | 43.254 | -0.153% |
+| ss_cold, 0 / 511, -40 C | 34.134 / 16.169 | 34.199 / 16.155 | -0.19% / +0.08% |
+| ss_cold, 0 / 511, 125 C | 34.064 / 16.209 | 34.103 / 16.211 | -0.11% / -0.01% |
+| ff_hot, 0 / 511, -40 C | 56.684 / 29.664 | 56.915 / 29.670 | -0.41% / -0.02% |
+| ff_hot, 0 / 511, 125 C | 56.781 / 29.826 | 56.894 / 29.883 | -0.20% / -0.19% |
+
+Over -40..125 C at each corner's 32 MHz code (178 / 20 / 417) the model's offset from the drift
+runs moves by at most 0.06% (model drift at tt 0.075% against the transistors' 0.084%). Not
+closed: the near-constant -0.13 to -0.15% at tt and ff_hot (in the tt whole-loop run V_R during
+INT agrees with the bias part within 0.01%, so the shortfall is in the charge that I_C delivers in
+CH; the extracted kdist's I_C as its output swings is the suspect, and no block bench measures
+it), and code 0 at ff_hot, -40 C (-0.41%, CK64 113 MHz; no row judges the model there). The
+settle time of the model from EN (0.38 / 0.34 / 0.54 us) is shorter than the transistors' (0.67 /
+0.94 / 0.59 us): the model has no bias start-up; the SAR waits 8 us before its first count. The
+clamps come out at the OTA's DC swing (0.04-1.80 V at tt), not the design's levels.
+
+### The calibration logic (rtl/sibtick_cal.sv)
+
+MSB first over 9 bits; each trial waits for lock (8 REF_CLK periods before the first count, 2
+after each code step) and counts CLK_OUT over 64 REF_CLK periods (2048 at 32 MHz); a count above
+2048 keeps the bit. After bit 0 the search holds c*, the highest code counting above 2048; the
+bit-0 trial counted c* or c* + 1, a tenth count takes the other, and the code whose count is nearer
+2048 is kept (c* on a tie; none at c* = 511). The whole search is 8 + 64 + 8 x 66 + 66 = 666
+REF_CLK periods: 665.5 us from EN at every corner, sample and temperature of the cal bench.
+
+Clock domains: the FSM, the count and the watchdog run on CLK_OUT; only one-bit levels cross.
+REF_CLK passes a two-flip-flop synchronizer and two more samples, and the filtered level changes
+only when three samples in a row agree, so a pulse shorter than a CLK_OUT period never passes
+(each true edge arrives four or five CLK_OUT cycles late, the same for every edge: the 64-period
+window is counted to +-1 cycle, 0.05%); an edge detector gives the count's start and stop pulses.
+EN: CLK_OUT stops while EN is low, so the FSM cannot sample EN falling; two flip-flops form a
+reset synchronizer whose asynchronous clear is RST_N & EN, so the EN-low flag sets at once and
+releases on the second CLK_OUT edge after EN returns; the FSM then aborts a search under way (CODE
+178) and restarts from the MSB. The watchdog counts CLK_OUT cycles since the last REF_CLK edge;
+after 256, only while DONE is low, CODE returns to 178 and the search restarts from the MSB at
+REF_CLK's next edge. After DONE, CODE and DONE hold until RST_N. Every one of the 73 flip-flops is
+cleared by RST_N; there are no latches. Synthesis to sky130_fd_sc_hd: 484 cells (Yosys and ABC,
+the reset bench), 631 in the flow's final netlist.
+
+The error with and without the neighbour's count, over the 20 mismatch samples of each corner
+(cal bench, calibration at each of -40, 0, 27, 85, 125 C; error_sar_pct is the model's f at c*):
+
+| corner | error after calibration (max) | one-sided search, at c* (max) | codes found |
+|---|---|---|---|
+| tt | 0.096% | 0.182% | 162-191 |
+| ss_cold | 0.119% | 0.238% | 19-39 |
+| ff_hot | 0.086% | 0.133% | 415-456 |
+
+Row cal_error (<= 0.3%): met, 0.119% at worst. Stretch row cal_time (<= 800 us): 665.5 us. Stretch
+row drift_mismatch (<= 0.5%, calibrated at 27 C, CODE held): 0.442% at tt, 0.583% at ss_cold,
+0.712% at ff_hot (9 of 60 samples above 0.5%): unmet, listed in signoff/pending. In ff_hot's
+sample 10 (0.712%) the integrator OTA's offset is -6.1 mV at -40 C and -5.8 mV at 125 C (1.7% of
+V_R; nominal +0.09 to +0.005 mV), so a few tenths of a mV of offset TC and I_C/I_R's mismatch TC
+add to the nominal 0.42% drift of that corner. No attempt at it has been made.
+
+### The benches
+
+- `cal` (scripts/cal.tcl): the parameter deck with the sample's mismatch, then benches/cal_tb.sv
+  (SAR and model): a power-up and calibration at each temperature, CLK_OUT's frequency over 100 us
+  after DONE; then a calibration at 27 C with the temperature moved to each of the five, CODE
+  held. error_pct, error_sar_pct, drift_pct, time_us: each the worst over temperatures; signoff
+  takes the worst over samples. 20 samples at each corner; one run about 54 s of CPU.
+- `agree` (scripts/agree.tcl): the parameter deck and one whole-loop run at code 178 (trimmed.sp,
+  3.1 us) side by side, then the model at code 178 and the corner's temperature
+  (benches/agree_tb.sv, f from CLK_OUT over 10-30 us). df_pct at tt: 0.131% (model 31.963, loop
+  32.005 MHz).
+- `logic` (scripts/logic.tcl, benches/logic_tb.sv): self-checking, on the parameter files of the
+  deck's runs at ss_cold, tt and ff_hot without mismatch (tests/cases/model/): a normal search
+  (DONE within 800 us, the final code the model's best code or a neighbour, CLK_OUT within 0.3% of
+  32 MHz), EN toggled after DONE, EN falling mid-search, REF_CLK absent, late (from 300 us), runt
+  (3 ns pulses across CLK_OUT edges) and stopped after DONE, RST_N mid-search: failures = 0, 21 s.
+- `reset` (scripts/reset.tcl, benches/reset_tb.sv): Yosys synthesizes the RTL to sky130_fd_sc_hd
+  in the bench's folder; the same bench runs on the RTL and on the gate netlist with the kit's
+  functional models: outputs held in reset with the clock stopped and EN, REF_CLK unknown, right
+  after release, and on every CLK_OUT edge for 120 us running: unknown_outputs = 0. A copy with
+  CODE left out of the reset gave 54.
+- `flow` (flow/flow.tcl, flow/config.mk, flow/constraint.sdc): the kit's stock ORFS flow on
+  sky130hd, CORNERS slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 130 x 130 um die, 45%
+  placement density; CLK_OUT 17.0 ns (code 0 at ff_hot locks at 56.9 MHz), REF_CLK 1000 ns in an
+  asynchronous group, 5% derate early and late; each corner timed alone with OpenSTA on the final
+  netlist and SPEF: route_violations 0, setup slack 7.84 ns (slow), hold slack 0.157 ns (fast,
+  between the REF_CLK synchronizer's flip-flops); 2.9 min on 2 cores.
+- Planted faults: one of sibtick_c0's four fixed plates left out (tests/faults/
+  c0_fixed_plate_missing.patch): at ff_hot code 511 then locks at 33.6 MHz (125 C) by the model,
+  so calibration cannot reach 32 MHz and row cal_error fails; the SAR's comparison inverted
+  (tests/faults/cal_compare_inverted.patch): the logic bench counts 63 failures.
+
+### Jitter estimate (benches/jitter.sp, make jitter)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period
+jitter is an estimate from .noise, and only of the part that .noise reaches: the noise of the
+current that sets the ring's delay. VCTRL is held at the level where CK64 runs at 64 MHz (the
+calibrated loop: 0.845 / 1.11 / 0.565 V at tt / ss_cold / ff_hot, from the VCO tuning table
+above); the V-to-I drives bench copies of the ring's input diode and two of its stage tails
+(lvt 20/1, as sibtick_vco draws them). The sum and difference of the two tail currents split the
+noise common to all four stages (V-to-I, its degeneration, the diode) from a tail's own; a CLK_OUT
+period T (16 stage delays, 4 in each stage) averages them with the weight sinc^2(pi f T):
+sigma_T/T = sqrt(var_common + var_own/4) / I_tail, integrated from 1 kHz to 10 GHz, taking a
+stage delay as C dV / I_tail.
+
+| corner | I_tail (uA) | common / own noise at 1 MHz (pA/sqrt(Hz)) | sigma_T / T | sigma_T at 32 MHz |
+|---|---|---|---|---|
+| tt | 10.63 | 2.30 / 1.40 | 832 ppm | 26.0 ps |
+| ss_cold | 13.86 | 2.28 / 1.53 | 633 ppm | 19.8 ps |
+| ff_hot | 6.98 | 2.34 / 1.24 | 1270 ppm | 39.7 ps |
+
+(`make jitter`, 2026-12-22, V-to-I schematic.) Left out: the switching devices' noise while a
+stage switches (no small-signal analysis reaches a running ring), the integrator's noise on VCTRL
+(sampled once a frame and held on C_INT), and IB_V2I's own noise (an ideal 2 uA source here). The
+figures are therefore a lower bound on the period jitter, not a prediction of it.
+
+### Design failures met (cause, fix)
+
+1. The runt case of the logic bench passed on a copy of the SAR with its runt filter removed: its
+   3 ns pulses fell between CLK_OUT edges and were never sampled, so the case tested nothing.
+   Fix: each runt is placed across a CLK_OUT rising edge (one every 7.3 us); the copy without the
+   filter then ends at code 108 (+11.5%) and the case fails it, while the design passes.
+2. The window taken at one temperature left the model 0.45% from the transistors at ss_cold,
+   125 C: the window follows I_C/I_R through IC's capacitance (signoff/pending: dump_level). Fix:
+   its slope against the dump level less V_R is measured (a second chain at code 128), and each
+   temperature's window is moved along it by (I_C - I_R) R0 of the bias part.
+3. C0's transients were stopped as soon as V_C crossed the lock level to save time; the next
+   temperature's transient then failed to converge. The early stop was removed.
+4. The flow's hold repair buffered RST_N (an asynchronous input checked for hold against
+   CLK_OUT). Fix: hold is not checked from EN and RST_N (set_false_path -hold), both asynchronous
+   to CLK_OUT and taken in through synchronizers.
+5. Detailed routing at 55% placement density took 247 s, two minutes of it on one tile; at 45%
+   it takes 97 s of a 2.9 min flow.
+6. scripts/agree.tcl printed the model's and the transistors' frequencies before it found the
+   transistor frequency unusable (its test with a frequency of 0 caught it): the figure is now
+   computed, and checked, before anything is printed.
+
 ## Open items in one place
 
 The rows and parts not met or not built stand in `signoff/pending`, which CI prints. Beyond
@@ -1420,6 +1600,12 @@ those, seen in these runs and left as they are for now:
 - After its first lock the loop's frequency still creeps, +0.03% over 1 us at tt and +0.05% at
   ss, 27 C; its source (bias or integrator) is not found. It sets the trim search's length and
   the trimmed runs' 3.1 us ("Run time and CI").
+- The model runs 0.13-0.15% below the transistors at code 178 at tt and ff_hot (row model_agree,
+  0.3%), and 0.41% below at code 0 at ff_hot, -40 C, where no row judges it; the source of the
+  constant part is not found ("The model, the calibration logic and its flow").
+- Drift under mismatch (stretch row drift_mismatch, 0.5%): 0.58% at ss_cold and 0.71% at ff_hot
+  in the cal bench (signoff/pending: stretch_drift_mismatch).
+- The jitter figure is a lower bound from .noise of the ring's bias path alone (26 ps at tt).
 - CI's cost: a microsecond of the whole loop costs about twice as much with gen and kdist extracted
   as on the schematic (the extraction's unit devices), about the first cut's cost and not the 65%
   that was the goal; CI's wall time on a machine 2.7 times slower a thread, or with 2 cores, is not
