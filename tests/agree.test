@@ -11,7 +11,7 @@ source [file join $here misses.tcl]
 proc run_log {name ftran} {
     global here root
     set cmd [list [info nameofexecutable] [file join $root scripts agree.tcl] -log \
-                 [file join $here cases agree $name.log] -ftran $ftran]
+                 [file join $here cases agree $name.out] -ftran $ftran]
     set failed [catch {exec {*}$cmd 2>@1} output]
     return [list $failed $output]
 }

@@ -10,7 +10,7 @@ source [file join $here misses.tcl]
 
 proc run_log {name} {
     global here root
-    set cmd [list [info nameofexecutable] [file join $root scripts cal.tcl] -log [file join $here cases cal $name.log]]
+    set cmd [list [info nameofexecutable] [file join $root scripts cal.tcl] -log [file join $here cases cal $name.out]]
     set failed [catch {exec {*}$cmd 2>@1} output]
     return [list $failed $output]
 }
