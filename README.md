@@ -43,12 +43,13 @@ Every figure below is from ngspice at transistor level with the bias generator (
 the current distribution (sibtick_kdist) drawn and extracted (capacitance) in every bench, the
 whole loop included; the other cells are xschem netlists with junction areas and estimated wire
 loads, and the phase logic is synthesized onto the kit's cell netlists. Source:
-`signoff run signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone (111.5 min of wall time on the design machine, which also ran crossing runs for its first hour). Corners: tt (1.8 V,
+`signoff run signoff/sibtick.toml` in the CI run of 2026-12-22 on a clean clone of commit 8fcf969
+(111.6 min of wall time on the design machine, 43662 s of ngspice CPU, 163.0 us of whole-loop
+transient, longest chain 2). Corners: tt (1.8 V,
 27 C); ss_cold (ss, 1.62 V, -40 C, R and C high); ff_hot (ff, 1.98 V, 125 C, R and C low).
 Whole-loop figures carry their proof of lock. "Open" rows stand in `signoff/pending` with their
-reasons. The model, calibration and logic rows marked (S) are from `signoff sim
-signoff/sibtick.toml BENCH` on 2026-12-22 (cal: 20 mismatch samples at each corner; agree at tt);
-the design notes ("The model, the calibration logic and its flow") give them in full.
+reasons. The cal bench runs 20 mismatch samples at each corner; the design notes ("The model,
+the calibration logic and its flow") give the model, calibration and logic rows in full.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -64,12 +65,12 @@ the design notes ("The model, the calibration logic and its flow") give them in 
 | stab_int | integrator loop phase margin | >= 45 deg | 81.3 | 86.7 | 78.6 | met |
 | stab_ptat / stab_ctat | generator loop phase margins | >= 45 deg | 86.9 / 76.8 | 87.0 / 69.4 | 86.8 / 82.8 | met |
 | startup | least branch current after a 1 ms supply ramp | >= 1.0 uA | 2.26 | 1.61 | 1.85 | met |
-| cal_error | model + SAR, error after calibration at -40..125 C, 20 samples a corner | <= 0.3% | 0.096 | 0.119 | 0.086 | met (S) |
-| model_agree | model against transistors at code 178 | <= 0.3% | 0.131 | 0.034 | 0.153 | met: tt by the agree bench (S); ss_cold and ff_hot from the model's corner runs against the loop figures above |
+| cal_error | model + SAR, error after calibration at -40..125 C, 20 samples a corner | <= 0.3% | 0.096 | 0.119 | 0.086 | met |
+| model_agree | model against transistors at code 178 (agree bench) | <= 0.3% | 0.131 | 0.032 | 0.156 | met |
 | drift_mismatch (stretch) | calibrated at 27 C, CODE held, 20 samples | <= 0.5% | 0.442 | 0.583 | 0.712 | unmet (printed, gates nothing; in `signoff/pending`) |
-| cal_time (stretch) | EN to DONE | <= 800 us | 665.5 | 665.5 | 665.5 | met (S) |
-| logic_bench / logic_reset | self-checking bench around the model; unknown outputs after reset (RTL and gates) | 0 / 0 | 0 / 0 | - | - | met (S) |
-| flow_route / flow_setup / flow_hold | stock ORFS flow on sky130hd, slow and fast corners, 5% derate | 0 / >= 0 ns / >= 0 ns | 0 / 7.84 / 0.157 | - | - | met (S) |
+| cal_time (stretch) | EN to DONE | <= 800 us | 665.5 | 665.5 | 665.5 | met |
+| logic_bench / logic_reset | self-checking bench around the model; unknown outputs after reset (RTL and gates) | 0 / 0 | 0 / 0 | - | - | met |
+| flow_route / flow_setup / flow_hold | stock ORFS flow on sky130hd, slow and fast corners, 5% derate | 0 / >= 0 ns / >= 0 ns | 0 / 7.84 / 0.157 | - | - | met |
 
 Figures in brackets are printed by the rows' benches at corners the row does not judge. The
 project's own rows (bias, C0, front end, phase logic) are met in the same run but one: C0's

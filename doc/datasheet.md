@@ -58,40 +58,40 @@ VDD 1.62 to 1.98 V, -40 to 125 C. Corners simulated: tt (1.8 V, 27 C), ss_cold (
 Limits are the specification's (locked). Sources: "extracted" is the whole loop or a block with
 gen and kdist extracted (the other cells schematic); "model" is the real-number model with its
 parameters from block runs (extracted gen and kdist) and the SAR in Icarus; "logic" is Icarus and
-the OpenROAD flow. Runs: CI-1 is the CI run of 2026-12-22 on a clean clone of the commit before the
-calibration logic (the analog circuits have not changed since); S is `signoff sim
-signoff/sibtick.toml BENCH` of 2026-12-22 on the design machine (cal: 20 mismatch samples at each
-corner). Worst over the corners the row names; each corner's figure is in the characteristics
-below and in the design notes.
+the OpenROAD flow. Run: CI is the CI run of 2026-12-22 on a clean clone of commit 8fcf969 (the
+calibration logic, the model and their benches; `signoff run signoff/sibtick.toml`, cal with 20
+mismatch samples at each corner). Its transistor figures repeat those of the day's earlier CI run
+of the same analog circuits. Worst over the corners the row names; each corner's figure is in the
+characteristics below and in the design notes.
 
 | Row | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
-| settle | <= 2.5 us | 0.943 us (ss_cold) | tt, ss_cold, ff_hot | extracted | CI-1, loop |
-| bracket_code0 | >= 33.6 MHz | 34.103 MHz (ss_cold, 125 C) | ss_cold, ff_hot at -40 and 125 C | extracted | CI-1, bracket |
-| bracket_full | <= 30.4 MHz | 29.883 MHz (ff_hot, 125 C) | ss_cold, ff_hot at -40 and 125 C | extracted | CI-1, bracket |
-| drift | <= 0.8% | 0.419% (ff_hot) | tt, ss_cold, ff_hot | extracted | CI-1, drift |
-| supply | <= 0.25% | 0.067% (ss_cold) | tt, ss_cold, ff_hot at 27 C | extracted | CI-1, supply |
-| cal_error | <= 0.3% | 0.119% (ss_cold) | tt, ss_cold, ff_hot, 20 samples each | model | S, cal |
-| power | <= 500 uW | 339.6 uW | tt | extracted | CI-1, loop |
-| model_agree | <= 0.3% | 0.131% (tt); the model's corner runs give 0.034% (ss_cold) and 0.153% (ff_hot) against CI-1 | tt, ss_cold, ff_hot | model and extracted | S, agree (tt); design notes |
-| drift_mismatch (stretch) | <= 0.5% | 0.712% (ff_hot): unmet | tt, ss_cold, ff_hot, 20 samples each | model | S, cal |
-| cal_time (stretch) | <= 800 us | 665.5 us | tt, ss_cold, ff_hot, 20 samples each | model | S, cal |
-| f_typ | 31.904-32.096 MHz | 32.006 MHz | tt | extracted | CI-1, loop |
-| lock | <= 2 mV | 1.316 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | CI-1, loop |
-| stab_ptat | >= 45 deg | 86.8 deg | tt, ss_cold, ff_hot | extracted | CI-1, gen_loop |
-| stab_ctat | >= 45 deg | 69.4 deg (ss_cold) | tt, ss_cold, ff_hot | extracted | CI-1, gen_loop |
-| stab_fll | <= 20% | 6.65% (ss_cold, 448 -> 480) | tt, ss_cold, ff_hot | extracted | CI-1, step |
-| stab_int | >= 45 deg | 78.6 deg (ff_hot) | tt, ss_cold, ff_hot | schematic (int) | CI-1, int_loop |
-| startup | >= 1.0 uA | 1.61 uA (ss_cold) | tt, ss_cold, ff_hot | extracted | CI-1, gen_start |
-| logic_bench | 0 failures | 0 | model sets of ss_cold, tt, ff_hot | logic | S, logic |
-| logic_reset | 0 unknown outputs | 0 (RTL and gate netlist) | - | logic | S, reset |
-| flow_route | 0 violations | 0 | sky130hd | logic | S, flow |
-| flow_setup | >= 0 ns | 7.84 ns (slow) | slow and fast, 5% derate | logic | S, flow |
-| flow_hold | >= 0 ns | 0.157 ns (fast) | slow and fast, 5% derate | logic | S, flow |
+| settle | <= 2.5 us | 0.943 us (ss_cold) | tt, ss_cold, ff_hot | extracted | CI, loop |
+| bracket_code0 | >= 33.6 MHz | 34.103 MHz (ss_cold, 125 C) | ss_cold, ff_hot at -40 and 125 C | extracted | CI, bracket |
+| bracket_full | <= 30.4 MHz | 29.883 MHz (ff_hot, 125 C) | ss_cold, ff_hot at -40 and 125 C | extracted | CI, bracket |
+| drift | <= 0.8% | 0.419% (ff_hot) | tt, ss_cold, ff_hot | extracted | CI, drift |
+| supply | <= 0.25% | 0.067% (ss_cold) | tt, ss_cold, ff_hot at 27 C | extracted | CI, supply |
+| cal_error | <= 0.3% | 0.119% (ss_cold) | tt, ss_cold, ff_hot, 20 samples each | model | CI, cal |
+| power | <= 500 uW | 339.6 uW | tt | extracted | CI, loop |
+| model_agree | <= 0.3% | 0.156% (ff_hot; tt 0.131%, ss_cold 0.032%) | tt, ss_cold, ff_hot | model and extracted | CI, agree |
+| drift_mismatch (stretch) | <= 0.5% | 0.712% (ff_hot): unmet | tt, ss_cold, ff_hot, 20 samples each | model | CI, cal |
+| cal_time (stretch) | <= 800 us | 665.5 us | tt, ss_cold, ff_hot, 20 samples each | model | CI, cal |
+| f_typ | 31.904-32.096 MHz | 32.006 MHz | tt | extracted | CI, loop |
+| lock | <= 2 mV | 1.316 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | CI, loop |
+| stab_ptat | >= 45 deg | 86.8 deg | tt, ss_cold, ff_hot | extracted | CI, gen_loop |
+| stab_ctat | >= 45 deg | 69.4 deg (ss_cold) | tt, ss_cold, ff_hot | extracted | CI, gen_loop |
+| stab_fll | <= 20% | 6.65% (ss_cold, 448 -> 480) | tt, ss_cold, ff_hot | extracted | CI, step |
+| stab_int | >= 45 deg | 78.6 deg (ff_hot) | tt, ss_cold, ff_hot | schematic (int) | CI, int_loop |
+| startup | >= 1.0 uA | 1.61 uA (ss_cold) | tt, ss_cold, ff_hot | extracted | CI, gen_start |
+| logic_bench | 0 failures | 0 | model sets of ss_cold, tt, ff_hot | logic | CI, logic |
+| logic_reset | 0 unknown outputs | 0 (RTL and gate netlist) | - | logic | CI, reset |
+| flow_route | 0 violations | 0 | sky130hd | logic | CI, flow |
+| flow_setup | >= 0 ns | 7.84 ns (slow) | slow and fast, 5% derate | logic | CI, flow |
+| flow_hold | >= 0 ns | 0.157 ns (fast) | slow and fast, 5% derate | logic | CI, flow |
 
 ## Characteristics
 
-Transistor level, run CI-1 (gen and kdist extracted), unless a line says otherwise.
+Transistor level, run CI (gen and kdist extracted), unless a line says otherwise.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ process, passives and supply (design notes, "Crossings"): at slow transistors wi
 ### Calibration (model)
 
 The SAR on the real-number model, 20 fixed-seed mismatch samples at each corner, each sample's
-parameters from its own block runs (run S, cal bench). Error: after calibration at -40, 0, 27, 85
+parameters from its own block runs (run CI, cal bench). Error: after calibration at -40, 0, 27, 85
 or 125 C, at that temperature; drift: calibrated at 27 C, CODE held over -40..125 C.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
@@ -138,7 +138,8 @@ or 125 C, at that temperature; drift: calibrated at 27 C, CODE held over -40..12
 | Drift after calibration at 27 C, largest (stretch row 0.5%) | 0.442 | 0.583 | 0.712 | % |
 | Calibration time, EN to DONE | 665.5 | 665.5 | 665.5 | us |
 
-The model runs 0.03-0.15% below the transistors at code 178 (agree bench and the design notes,
+The model runs 0.03-0.16% below the transistors at code 178 (agree bench of run CI: 31.963 /
+24.611 / 43.188 MHz against 32.005 / 24.619 / 43.255 MHz; the design notes,
 "The model, the calibration logic and its flow"). The drift under mismatch misses the stretch row
 at ss_cold and ff_hot (the integrator's offset and the mirrors' mismatch move with temperature; open
 in `signoff/pending`).
@@ -171,11 +172,12 @@ Frequency against supply at 27 C at each corner's 32 MHz code (supply bench):
 ![supply](img/supply.png)
 
 These three: `make plots` (scripts/plots.tcl) from the raw files of a `make test` in the working
-tree on 2026-12-22 (the analog circuits of CI-1; gen and kdist extracted; drift and supply runs
+tree on 2026-12-22 (the analog circuits of run CI; gen and kdist extracted; drift and supply runs
 of 4.1 us, whose figures lie within 0.006% of CI's 3.1 us runs).
 
 Error from 32 MHz after calibration at each temperature, every mismatch sample of each corner
-(model, cal bench of run S):
+(model, cal bench of a `signoff sim` on 2026-12-22 with the seeds and circuits of run CI, whose
+cal figures it repeats):
 
 ![calibration error](img/calerror.png)
 

@@ -359,6 +359,23 @@ PASS sibtick_gen and sibtick_kdist.
 
 **The CI run with the 3.1 us runs.** CI run of 2026-12-22 on a clean clone: 111.5 min of wall time, 43825 s of ngspice CPU over 139 runs, 153.7 us of whole-loop transient in 47 runs, longest chain 2; verdicts: SIGNOFF OPEN sibtick; SIGNOFF PASS sibtick_gen; SIGNOFF PASS sibtick_kdist (the machine also ran four of the crossings' whole-loop runs, at lower priority, for its first hour).
 
+**The CI run with the model and the calibration logic.** CI run of 2026-12-22 on a clean clone of
+commit 8fcf969, the machine otherwise idle: exit 0, 111.6 min of wall time, 43662 s of ngspice
+CPU over 265 runs, 163.0 us of whole-loop transient in 50 runs (the agree bench's three runs of
+3.1 us added), longest chain 2; verdicts SIGNOFF OPEN sibtick (43 of 44 spec items passed, the
+one failure, c0_step at ss_cold, pending; faults 3 of 3 caught), SIGNOFF PASS sibtick_gen and
+sibtick_kdist. The spec rows took 89 min (5345 s), the faults 21 min (1287 s): the planted C0
+fault reruns the cal bench at every corner and sample (60 parameter runs of 45-65 s), and signoff
+ran the three faults side by side with two runs at a time each, so after the two short faults
+ended the C0 fault ran on two of the eight cores. A cal bench's parameter run took 64 s of CPU
+in the spec phase (tt, sample 1, machine loaded); by part: the charge window 32 s, C0 10 s, the
+VCO 7 s, the bias 5 s, the transfer 3 s, the OTA offset 1 s (scratch runs of that sample's parts
+one by one, with this CI run beside them on the machine). Two earlier starts of this CI failed within minutes and ran nothing
+of the benches: an apostrophe inside the FLOW_HOME check of .ci/run, and the cal and agree
+figures' test cases named *.log, which .gitignore leaves out of the commit (renamed *.out). On a
+machine 2.7 times slower a thread this run would pass 120 min (not measured); cheaper parameter
+runs (the window part) and the C0 fault's share of the cores are where time is to be found.
+
 **CI's cost, printed.** Every deck ends with `shell tclsh $ROOT/scripts/ngcpu.tcl`, which prints
 the CPU time and the start and end of the ngspice process that runs it (from /proc; ngspice's own
 rusage gives wall time only in this build). At the end of .ci/run, scripts/cicost.tcl reads every
@@ -1447,6 +1464,10 @@ kdist):
 | ff_hot, 0 / 511, -40 C | 56.684 / 29.664 | 56.915 / 29.670 | -0.41% / -0.02% |
 | ff_hot, 0 / 511, 125 C | 56.781 / 29.826 | 56.894 / 29.883 | -0.20% / -0.19% |
 
+The agree bench in the CI run of 2026-12-22 (clean clone of commit 8fcf969), each corner's
+parameter deck against its own whole-loop run at code 178: df_pct 0.131 / 0.032 / 0.156% at tt /
+ss_cold / ff_hot (model 31.963 / 24.611 / 43.188 MHz, loop 32.005 / 24.619 / 43.255 MHz; row 0.3%).
+
 Over -40..125 C at each corner's 32 MHz code (178 / 20 / 417) the model's offset from the drift
 runs moves by at most 0.06% (model drift at tt 0.075% against the transistors' 0.084%). Not
 closed: the near-constant -0.13 to -0.15% at tt and ff_hot (in the tt whole-loop run V_R during
@@ -1505,8 +1526,8 @@ add to the nominal 0.42% drift of that corner. No attempt at it has been made.
   takes the worst over samples. 20 samples at each corner; one run about 54 s of CPU.
 - `agree` (scripts/agree.tcl): the parameter deck and one whole-loop run at code 178 (trimmed.sp,
   3.1 us) side by side, then the model at code 178 and the corner's temperature
-  (benches/agree_tb.sv, f from CLK_OUT over 10-30 us). df_pct at tt: 0.131% (model 31.963, loop
-  32.005 MHz).
+  (benches/agree_tb.sv, f from CLK_OUT over 10-30 us). df_pct 0.131 / 0.032 / 0.156% (CI run,
+  above).
 - `logic` (scripts/logic.tcl, benches/logic_tb.sv): self-checking, on the parameter files of the
   deck's runs at ss_cold, tt and ff_hot without mismatch (tests/cases/model/): a normal search
   (DONE within 800 us, the final code the model's best code or a neighbour, CLK_OUT within 0.3% of
