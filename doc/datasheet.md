@@ -171,15 +171,14 @@ Frequency against supply at 27 C at each corner's 32 MHz code (supply bench):
 
 ![supply](img/supply.png)
 
-These three: `make plots` (scripts/plots.tcl) from the raw files of a `make test` in the working
-tree on 2026-12-22 (the analog circuits of run CI; gen and kdist extracted; drift and supply runs
-of 4.1 us, whose figures lie within 0.006% of CI's 3.1 us runs).
-
 Error from 32 MHz after calibration at each temperature, every mismatch sample of each corner
-(model, cal bench of a `signoff sim` on 2026-12-22 with the seeds and circuits of run CI, whose
-cal figures it repeats):
+(model, cal bench):
 
 ![calibration error](img/calerror.png)
+
+All four made by `make plots` (scripts/plots.tcl) from the bench runs of run CI: the first three
+from its whole-loop runs (loop 4.1 us, drift and supply 3.1 us; gen and kdist extracted), the last
+from the cal bench's Icarus logs.
 
 ## Layout
 
