@@ -20,6 +20,12 @@
 #   tclsh scripts/params.tcl        (in a command bench, from the project's root)
 #   tclsh scripts/params.tcl -write OUT PARAMS CORNER SEED SOURCE...   (the writer alone)
 
+# CLK_OUT's load cell comes from the whole-loop benches' script (loopruns::load_cell).
+# Sourced at the global level, whether this file is sourced from a procedure or not.
+if {![namespace exists ::loopruns]} {
+    uplevel #0 [list source [file join [file dirname [file normalize [info script]]] loopruns.tcl]]
+}
+
 namespace eval params {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable temps {-40 0 27 85 125}
@@ -190,22 +196,6 @@ proc params::header_facts {header} {
     return [list $tfull $seed]
 }
 
-# CLK_OUT's load cell, sky130_fd_sc_hd__clkbuf_4, from the kit's cell netlist (as loopruns.tcl).
-proc params::load_cell {dir} {
-    set kit [file join [env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set f [open $kit]
-    set text [read $f]
-    close $f
-    if {![regexp -nocase {\n(\.subckt sky130_fd_sc_hd__clkbuf_4 .*?\n\.ends[^\n]*)} $text -> cell]} {
-        error "no sky130_fd_sc_hd__clkbuf_4 in $kit"
-    }
-    set path [file join $dir load.spice]
-    set f [open $path w]
-    puts $f "* CLK_OUT's load cell, from the kit's sky130_fd_sc_hd netlist\n$cell"
-    close $f
-    return $path
-}
-
 proc params::make {dir} {
     variable root
     variable parts
@@ -216,7 +206,7 @@ proc params::make {dir} {
     set header [env SIGNOFF_HEADER]
     set corner [env SIGNOFF_CORNER]
     lassign [header_facts $header] tfull seed
-    set load [load_cell $run]
+    set load [::loopruns::load_cell $run]
     foreach p $parts {
         set f [open [file join $run part_$p.sp] w]
         puts $f [join [list "* params $p at $corner (scripts/params.tcl)" ".include $header" \
