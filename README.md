@@ -107,7 +107,7 @@ Run the tests (the scripts' tests, then `signoff run` on each configuration in `
 
 `make` alone builds every generated view (netlists, synthesized logic); `make plots` draws the
 datasheet's curves from the runs that `make test` leaves (needs ImageMagick's `convert`; not part
-of CI). CI runs `bash .ci/run`, which installs what it uses, builds, runs `make test`, and then
+of CI); `make jitter` runs the datasheet's jitter estimate from .noise (not part of CI). CI runs `bash .ci/run`, which installs what it uses, builds, runs `make test`, and then
 prints its cost from the runs that signoff leaves (`scripts/cicost.tcl`): wall time, ngspice CPU
 time, the whole-loop transient it simulated (at most 190 us) and its longest chain of whole-loop
 runs in series (at most two).
