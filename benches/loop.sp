@@ -1,8 +1,10 @@
 * loop - the locked loop at its typical codes: frequency, settling, lock and power
 *
 * One whole-loop run: supply up, EN rises at 100 ns, 4 us from EN. scripts/freq.tcl reads
-* loop.raw and prints f_mhz (final 32 output cycles, only with proof of lock), settle_us and
-* verr_mv; power_uw is the mean power from VDD over the last 1 us.
+* loop.raw and prints f_mhz (final 32 output cycles, only with proof of lock), settle_us, verr_mv
+* and cycle_short_pct / cycle_long_pct (CLK_OUT's shortest and longest single period in those 32
+* cycles against their average); power_uw is the mean power from VDD of sibtick_core alone over the
+* last 1 us.
 
 .include loop_fixture.spice
 

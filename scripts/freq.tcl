@@ -9,6 +9,9 @@
 #             of 8 CK64 periods, from the end of one transfer phase to the end of the next, over
 #             which VCTRL holds;
 #   final     frequency over the last 32 output cycles;
+#   cycles    the shortest and longest single CLK_OUT period (rising edge to rising edge) among
+#             those 32, as % of their average period (1 / final): the ring runs slower while I_C
+#             charges C0, so the four cycles of a frame follow a fixed pattern;
 #   lock      the last 8 f_frame agree within 0.05% (max - min against final), |V_C - V_R| at
 #             mid-INT is at most 2 mV over the last 32 cycles, and VCTRL stays at least 0.1 V
 #             inside its clamps there. Without lock no frequency figure is printed: the script
@@ -23,7 +26,8 @@
 #             its only source.
 #
 # Command line (prints "name = value" lines, exits 1 with a reason on stderr on any failure):
-#   tclsh freq.tcl ?-name f_mhz? ?-settle? ?-verr? ?-step? ?-clamps {LO HI}? FILE.raw
+#   tclsh freq.tcl ?-name f_mhz? ?-settle? ?-verr? ?-cycles? ?-step? ?-clamps {LO HI}? FILE.raw
+# (-cycles prints cycle_short_pct and cycle_long_pct)
 # As a library: source it and call freq::measure (-step T) and freq::step_time.
 
 namespace eval freq {
@@ -199,7 +203,8 @@ proc freq::last_at_or_before {sorted x} {
 # ---------------------------------------------------------------- the measurement
 
 # Options: -step T (overshoot of a code step at T), -clamps {LO HI} (VCTRL clamp levels, V).
-# Returns a dict with f_mhz, settle_us, verr_mv, frames ({t_start t_end f} ...), lock_spread,
+# Returns a dict with f_mhz, settle_us, verr_mv, cycle_short_pct, cycle_long_pct, frames
+# ({t_start t_end f} ...), lock_spread,
 # vctrl_min, vctrl_max, t_en (EN's rise, s) and, with -step, overshoot_pct. Fails, naming the
 # reason, without lock.
 proc freq::measure {raw args} {
@@ -236,6 +241,16 @@ proc freq::measure {raw args} {
     set t_final0 [lindex $edges [expr {$n - 1 - $final_cycles}]]
     set t_final1 [lindex $edges end]
     set f_final [expr {$final_cycles / ($t_final1 - $t_final0)}]
+    # Single periods of the final window against their average.
+    set periods {}
+    set prev $t_final0
+    foreach e [lrange $edges [expr {$n - $final_cycles}] end] {
+        lappend periods [expr {$e - $prev}]
+        set prev $e
+    }
+    set t_avg [expr {1.0 / $f_final}]
+    set cycle_short [expr {100 * ([tcl::mathfunc::min {*}$periods] / $t_avg - 1.0)}]
+    set cycle_long [expr {100 * ([tcl::mathfunc::max {*}$periods] / $t_avg - 1.0)}]
 
     # Frames: 4 output cycles from the last edge at or before each PHI_CH rise.
     set frames {}
@@ -306,7 +321,8 @@ proc freq::measure {raw args} {
         if {abs([lindex $fr 2] / $f_final - 1.0) > $settle_band} { set t_settle [lindex $fr 1] }
     }
     set result [dict create f_mhz [expr {$f_final * 1e-6}] settle_us [expr {($t_settle - $t_en) * 1e6}] \
-                    verr_mv [expr {1e3 * abs($verr)}] frames $frames lock_spread $spread \
+                    verr_mv [expr {1e3 * abs($verr)}] cycle_short_pct $cycle_short \
+                    cycle_long_pct $cycle_long frames $frames lock_spread $spread \
                     vctrl_min $vmin vctrl_max $vmax t_en $t_en]
 
     # Step overshoot.
@@ -373,6 +389,7 @@ proc freq::main {argv} {
             -name   { set argv [lassign $argv name] }
             -settle { lappend print settle_us }
             -verr   { lappend print verr_mv }
+            -cycles { lappend print cycle_short_pct cycle_long_pct }
             -step   { set step 1; lappend print overshoot_pct }
             -clamps { set argv [lassign $argv cl]; dict set opts -clamps $cl }
             default { error "unknown option $word" }

@@ -20,6 +20,9 @@
 #                           C0, then C1 from T on (a 100 ps edge); without this line there is none
 #   invert                  CLK_OUT inverted (its rising edges move to the start of s = 0, 2, 4, 6)
 #   duty D                  CLK_OUT high for D of its period (default 0.5)
+#   cycles A B C D          the four CLK_OUT cycles of each frame (from s = 1, 3, 5, 7) last A, B,
+#                           C, D times the frame's mean cycle (their mean must be 1, so the frame's
+#                           frequency is unchanged; default 1 1 1 1)
 #   format ascii|binary     (default binary)
 #   truncate N              cut the last N bytes off the file
 #   garble                  (ascii) the first data value of point 3 becomes "0.45e-x"
@@ -33,7 +36,7 @@
 namespace eval rawgen {}
 
 proc rawgen::parse {path} {
-    set case [dict create en 100e-9 frames {} verr {} vctrl 0.9 vsup 1.8 invert 0 duty 0.5 \
+    set case [dict create en 100e-9 frames {} verr {} vctrl 0.9 vsup 1.8 invert 0 duty 0.5 cycles {1 1 1 1} \
                   format binary truncate 0 args {} expect {} fails {} runs {} codestep {} garble 0 missing 0]
     set f [open $path]
     set lines [split [read $f] \n]
@@ -67,6 +70,12 @@ proc rawgen::parse {path} {
             codestep { dict set case codestep $rest }
             invert   { dict set case invert 1 }
             duty     { dict set case duty [lindex $rest 0] }
+            cycles   {
+                if {[llength $rest] != 4 || abs(([tcl::mathop::+ {*}$rest]) / 4.0 - 1.0) > 1e-12} {
+                    error "$path: cycles takes four factors whose mean is 1"
+                }
+                dict set case cycles $rest
+            }
             format   { dict set case format [lindex $rest 0] }
             truncate { dict set case truncate [lindex $rest 0] }
             garble   { dict set case garble 1 }
@@ -111,8 +120,10 @@ proc rawgen::write {case path} {
     set ck_T [expr {0.5e-6 / [lindex $frames 0]}]
     set nframes [llength $frames]
     set tail -1
+    set cycles [expr {[dict exists $case cycles] ? [dict get $case cycles] : {1 1 1 1}}]
     while {$tail != 0} {
-        set t [expr {$t + $ck_T}]
+        # the CK64 period that starts in state s belongs to output cycle ((s - 1) mod 8) / 2
+        set t [expr {$t + $ck_T * [lindex $cycles [expr {(($s + 7) % 8) / 2}]]}]
         set s [expr {($s + 1) % 8}]
         lappend edges $t
         lappend states $s
