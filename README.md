@@ -55,8 +55,8 @@ the calibration logic and its flow") give the model, calibration and logic rows 
 |---|---|---|---|---|---|---|
 | f_typ | locked frequency, typical code 178 | 31.904-32.096 MHz at tt | 32.006 | (24.619) | (43.254) | met |
 | lock | largest \|V_C - V_R\| at mid-INT, last 32 cycles | <= 2 mV | 0.347 | 0.444 | 1.316 | met |
-| settle | EN to within 0.2% of final | <= 2.5 us | 0.671 | 0.943 | 0.586 | met |
-| power | locked, from VDD, last 1 us | <= 500 uW at tt | 339.6 | (262.6) | (448.9) | met |
+| settle | EN to within 0.2% of final, with the supply up and the bias settled (datasheet, EN pin) | <= 2.5 us | 0.671 | 0.943 | 0.586 | met |
+| power | locked, from VDD, last 1 us; sibtick_core alone: sibtick_cal, whose clock keeps running after DONE, is not included (not measured) | <= 500 uW at tt | 339.6 | (262.6) | (448.9) | met |
 | bracket_code0 | code 0, at -40 / 125 C | >= 33.6 MHz | - | 34.199 / 34.103 | 56.915 / 56.894 | met |
 | bracket_full | code 511, at -40 / 125 C | <= 30.4 MHz | - | 16.155 / 16.211 | 29.670 / 29.883 | met |
 | drift | -40..125 C at the corner's 32 MHz code (178 / 20 / 417) | <= 0.8% | 0.086 | 0.174 | 0.419 | met |
@@ -95,9 +95,10 @@ that failed stands in `signoff/pending`.
 ## Set-up
 
 Run the main job, the locked loop at the typical corner (prints frequency, settling time, lock
-error and power; one 4.1 us whole-loop run with gen and kdist extracted, about 65 s of one idle
-thread a microsecond on the design machine, so about 5 minutes, estimated from a 0.6 us run of
-2026-12-22; the design notes, "Run time and CI", give the cost of every whole-loop run):
+error, CLK_OUT's shortest and longest cycle against the average, and sibtick_core's power; one
+4.1 us whole-loop run with gen and kdist extracted, about 65 s of one idle thread a microsecond on
+the design machine, so about 5 minutes, estimated from a 0.6 us run of 2026-12-22; the design
+notes, "Run time and CI", give the cost of every whole-loop run):
 
     make loop
 

@@ -31,11 +31,11 @@ sibtick_core (the analog clock):
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V |
-| EN | in | high: the loop runs; low: the analog path is held and the phase logic reset (CLK_OUT low). The bias generator runs from supply-up |
+| EN | in | high: the loop runs; low: the analog path is held and the phase logic reset (CLK_OUT low). The bias generator runs from supply-up. Settling is specified from EN's rise with the supply up and the bias settled (the loop bench starts from the DC operating point). With EN raised at the end of a fast supply ramp (1 us) the loop settles far later, because the bias is still settling; that case is not characterised |
 | CODE[8:0] | in | C0 trim: C = C(0) + code x LSB; taken in at the next discharge phase. From sibtick_cal. Typical corner: 32.006 MHz at code 178 |
 | TC1[4:0] | in | first-order TC trim of I_C/I_R: 0.137 unit of PTAT current into I_C a step, 10.5 ppm/K (the K-fit's model), typical optimum 16 |
 | TC2[2:0] | in | second-order TC trim (R_BC), 1/4-unit steps, typical optimum 4 |
-| CLK_OUT | out | 32 MHz, 50% duty (divide-by-two); also sibtick_cal's clock |
+| CLK_OUT | out | 32 MHz, 50% duty (divide-by-two); also sibtick_cal's clock. Single cycles are not equal: within each frame of four cycles the period follows a fixed pattern, since the ring runs slower while I_C charges C0, from -1.7% to +2.2% of the average (characteristics). Time logic clocked by CLK_OUT on the shortest cycle |
 
 sibtick_cal (the calibration logic):
 
@@ -43,7 +43,7 @@ sibtick_cal (the calibration logic):
 |---|---|---|
 | RST_N | in | the chip's power-on reset, active low, asynchronous: CODE = 178 and DONE = 0 at once, held while low (no clock needed). Release it with the supply up |
 | REF_CLK | in | 1 MHz reference, asynchronous to CLK_OUT; taken in through a two-flip-flop synchronizer and a runt filter (pulses shorter than a CLK_OUT period are ignored). It may start late: the search starts when it arrives. With no REF_CLK edge for 256 CLK_OUT cycles (8 us at 32 MHz) before DONE, CODE returns to 178 and the search restarts from the MSB when REF_CLK returns. Ignored after DONE |
-| CLK_OUT | in | from sibtick_core: the FSM's only clock; at most 56.9 MHz (code 0, fast corner); the flow times it at 17.0 ns |
+| CLK_OUT | in | from sibtick_core: the FSM's only clock; at most 56.9 MHz (code 0, fast corner); the flow times it at 17.0 ns, 3.2% below that average period (the shortest single cycle, measured at code 178 only, lies at most 1.7% below the average) |
 | EN | in | the same EN as sibtick_core. Falling before DONE aborts the search; it restarts from the MSB once EN is back and the loop has run 8 us. Ignored after DONE |
 | CODE[8:0] | out | to sibtick_core. 178 from reset; trial codes during the search; the result from DONE until the next RST_N |
 | DONE | out | high once the result holds; 665.5 us after EN (and REF_CLK) at every corner and sample of the cal bench: 8 + 64 us for the first trial, 2 + 64 us for each of the other eight and for the neighbour's count, 666 REF_CLK periods |
@@ -66,13 +66,13 @@ characteristics below and in the design notes.
 
 | Row | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
-| settle | <= 2.5 us | 0.943 us (ss_cold) | tt, ss_cold, ff_hot | extracted | CI, loop |
+| settle | <= 2.5 us | 0.943 us (ss_cold), from EN with the supply up and the bias settled (EN pin) | tt, ss_cold, ff_hot | extracted | CI, loop |
 | bracket_code0 | >= 33.6 MHz | 34.103 MHz (ss_cold, 125 C) | ss_cold, ff_hot at -40 and 125 C | extracted | CI, bracket |
 | bracket_full | <= 30.4 MHz | 29.883 MHz (ff_hot, 125 C) | ss_cold, ff_hot at -40 and 125 C | extracted | CI, bracket |
 | drift | <= 0.8% | 0.419% (ff_hot) | tt, ss_cold, ff_hot | extracted | CI, drift |
 | supply | <= 0.25% | 0.067% (ss_cold) | tt, ss_cold, ff_hot at 27 C | extracted | CI, supply |
 | cal_error | <= 0.3% | 0.119% (ss_cold) | tt, ss_cold, ff_hot, 20 samples each | model | CI, cal |
-| power | <= 500 uW | 339.6 uW | tt | extracted | CI, loop |
+| power | <= 500 uW | 339.6 uW, sibtick_core alone: sibtick_cal, whose clock keeps running after DONE, is not included (not measured) | tt | extracted | CI, loop |
 | model_agree | <= 0.3% | 0.156% (ff_hot; tt 0.131%, ss_cold 0.032%) | tt, ss_cold, ff_hot | model and extracted | CI, agree |
 | drift_mismatch (stretch) | <= 0.5% | 0.712% (ff_hot): unmet | tt, ss_cold, ff_hot, 20 samples each | model | CI, cal |
 | cal_time (stretch) | <= 800 us | 665.5 us | tt, ss_cold, ff_hot, 20 samples each | model | CI, cal |
@@ -103,13 +103,14 @@ Transistor level, run CI (gen and kdist extracted), unless a line says otherwise
 | C0 step under mismatch, largest | all 511 steps, 20 samples, tt | 0.199 | - | - | % |
 | Frequency drift | -40 to 125 C, at the code above, TC codes 16 / 4 | 0.086 | 0.174 | 0.419 | % |
 | Supply sensitivity | 1.62 and 1.98 V against 1.80 V, 27 C | 0.034 | 0.067 | 0.008 | % |
-| Settling | EN to within 0.2% of final | 0.67 | 0.94 | 0.59 | us |
+| Settling | EN to within 0.2% of final, supply up and bias settled | 0.67 | 0.94 | 0.59 | us |
 | Lock error | largest \|V_C - V_R\| at mid-INT, last 32 cycles | 0.35 | 0.44 | 1.32 | mV |
 | Code-step overshoot | 178 -> 210 / 448 -> 480 | 0.11 / 0.36 | 0.08 / 6.65 | 0.18 / 0.23 | % |
-| Supply current, locked | average of the last 1 us | 189 | 162 | 227 | uA |
-| Power, locked | | 340 | 263 | 449 | uW |
+| Supply current, locked | sibtick_core alone, average of the last 1 us; sibtick_cal, whose clock keeps running after DONE, is not included (not measured) | 189 | 162 | 227 | uA |
+| Power, locked | sibtick_core alone, as above | 340 | 263 | 449 | uW |
 | Supply current, EN low | bias generator and current distribution (kdist_en) | 94.2 | 94.3 | 87.6 | uA |
 | CLK_OUT duty cycle | CK64 64 MHz, phase_timing | 49.94 | 49.82 | 49.88 | % |
+| CLK_OUT period, shortest / longest single cycle | against the average of the last 32 cycles, code 178, 4 us after EN; loop bench, `signoff sim` at each corner, 2026-12-23 | -1.51 / +2.22 | -1.67 / +2.24 | -1.14 / +2.20 | % |
 | Bias start-up | least branch current after a 1 ms supply ramp | 2.26 | 1.61 | 1.85 | uA |
 
 Supply current is power over the corner's supply (1.8, 1.62, 1.98 V). The standby figure is from
@@ -153,7 +154,9 @@ estimates the part that .noise reaches: the noise of the tail currents that set 
 CLK_OUT period. At 32 MHz, the period's sigma from that part is 26.0 ps at tt, 19.8 ps at ss_cold
 and 39.7 ps at ff_hot (832, 633 and 1270 ppm of the period). The switching devices' own noise and
 the integrator's are not in it, so these figures are a lower bound on the period jitter, not a
-prediction; the method is in the design notes ("Jitter estimate").
+prediction. The estimate also leaves out the fixed pattern of the four cycles of a frame (CLK_OUT
+pin), which is deterministic and comes on top of it. The method is in the design notes ("Jitter
+estimate").
 
 ## Curves
 

@@ -1,8 +1,8 @@
 # Review table
 
 One row for each finding of the design review of the plan (DR1-DR10), of its second reading
-(R2-1 to R2-4), and of the review of the first cut (DR11-DR19), with the test or run that
-covers it, or its pending row in `signoff/pending`.
+(R2-1 to R2-4), of the review of the first cut (DR11-DR19) and of a reading of the documents,
+with the test or run that covers it, or its pending row in `signoff/pending`.
 "Covered by" names what runs in CI.
 
 | Finding | What was wrong in the plan | Fix taken | Covered by |
@@ -30,3 +30,4 @@ covers it, or its pending row in `signoff/pending`.
 | DR17 The res_high_po head has a TC | The c0 bench took R0 back to 27 C with the body TC alone (0.5% off at -40 C); the K-fit's R0 was one 1.41/46.5 resistor, not the cell's two segments | The c0 bench takes R(27 C)/R(T) from a bench copy of R0 (sibtick_rc's two segments, heads included) simulated at both temperatures; gen_temp and kdist_temp load I_R with sibtick_rc's own R0 | Project rows `c0_bracket_code0`, `c0_bracket_full` (c0 bench; at ss_cold R0 taken back to 27 C reads 12.642 kOhm from -40 C and from 125 C alike, `signoff sim` of 2026-12-22, design notes, front end, failure 20); rows `bias_ratio_drift`, `bias_ratio_typ` and the kdist configuration's `drift_bias` (kdist_temp with sibtick_rc); K-fit cases tests/cases/kfit/gen_temp_*.txt rerun with the cell's R0 |
 | DR18 CI passes only on a fast machine | 47 whole-loop runs, drift's six in series, 30 min time-outs: time-outs on a machine 2.7 times slower a thread; CI may get 2 cores | Whole-loop tolerances chosen from runs at every corner and both temperature ends (Gear, reltol 2e-4, vntol 1e-5, abstol 1e-11, noopiter, KLU): 48-52% of the first cut's cost a microsecond at tt on the schematic; bracket, step, drift and supply as command benches whose runs start side by side (scripts/loopruns.tcl), trim search of 1.6 us (scripts/trim.tcl); drift and supply runs 3.1 us (lock proof checked on 4.1 us runs cut at 3.1 us at every corner): 153.7 us in all; `minutes` at least six times each bench's run time here with the extracted core; CI prints its cost (scripts/cicost.tcl) and fails past 190 us or a chain of more than 2. Not met: with gen and kdist extracted a microsecond costs about twice the schematic's (kdist's unit devices), about the first cut's cost, not 65% of it; a CI on a machine 2.7 times slower a thread is not measured and would by these figures pass 120 min | .ci/run's last lines (CI run of 2026-12-22 on a clean clone: 111.5 min of wall time, 43825 s of ngspice CPU over 139 runs, 153.7 us of whole-loop transient in 47 runs, longest chain 2; verdicts: SIGNOFF OPEN sibtick; SIGNOFF PASS sibtick_gen; SIGNOFF PASS sibtick_kdist (the machine also ran four of the crossings' whole-loop runs, at lower priority, for its first hour)); tests/trim.test, tests/cicost.test, tests/loopruns.test; design notes, the whole loop, "Run time and CI" (the cost before and after the extraction, the run lengths, the time-outs) |
 | DR19 The lock point leaves the proof at a passive crossing | Code 511 with ff transistors and R and C high, 125 C, 1.62 V locked with V_C - V_R 2.07 mV at mid-INT | Cause found in a whole-loop run of the case: VCTRL locks at 0.46 V, where the integrator OTA's output cascode leaves saturation and the OTA holds VCTRL only with ~2 mV of input offset; MB2B 8/1 (was 1.33/1) lowers the fold nodes: 0.29 mV at 0.46 V, and in the same loop run V_C - V_R in INT -0.47 mV (was -2.03 mV) | Project row `int_offset_low` (int_loop's `vos_low_mv` at ff_hot, 1.62 V, VCTRL held at 0.46 V: 0.29 mV, row 0.5 mV; 1.57 mV before the fix); `make crossings` (its bracket run at ff with R and C high was stopped unfinished: pending item `crossings_bracket`); design notes, loop blocks, failure 11 |
+| Documents (2026-12-23) | README and datasheet gave sibtick_core's power as the IP's, CLK_OUT's cycles as equal, and settling without its start-up condition | Said in the power, CLK_OUT, EN and settle entries | Loop bench's `cycle_short_pct`, `cycle_long_pct` (tests/freq.test `cycles_*` cases) |
