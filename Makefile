@@ -14,8 +14,8 @@ NETLISTS   := $(ANALOG:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout layout-png loop test tests crossings plots jitter clean
-all: netlists rtl layout
+.PHONY: all netlists rtl layout pex layout-png loop test tests crossings plots jitter clean
+all: netlists rtl layout pex
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,18 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 </dev/null \
 	  || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "$@: not written"; exit 1; }
+
+# The drawn cells as every simulation takes them (the `extracted` key in signoff/): signoff's
+# flat extraction of the GDS (capacitance, the schematic's net names; with the key set empty, so
+# that it extracts the layout itself) in build/pex/flat/, its parallel units folded into one
+# device with m and mult by scripts/merge.tcl (build/pex/CELL.spice).
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice scripts/merge.tcl
+	@mkdir -p build/pex
+	signoff extract -D extracted= --out build/pex/$*.signoff --to build/pex/flat signoff/$*.toml $* \
+	  >build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	tclsh scripts/merge.tcl build/pex/flat/$*.spice build/xschem/$*.spice $@
 
 # The datasheet's layout pictures (doc/img/CELL_layout.png) from the GDS of `make layout`: drawn by
 # scripts/layout_png.tcl in Magic as ImageMagick vector graphics, converted by convert. Not part of CI.

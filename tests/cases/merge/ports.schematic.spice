@@ -1,0 +1,3 @@
+* a schematic with a port that the extraction lacks
+.subckt cell IN OUT VDD VSS EN
+.ends
