@@ -3,9 +3,12 @@
 # device where the layout draws N identical units.
 #
 # The drawn kdist extracts as 422 MOS (one a drawn unit) where its schematic has 61 instances with
-# m; a whole-loop microsecond then costs about twice the schematic's. Devices are folded only where
-# their lines agree in everything but the instance name and the junction geometry: the same kit
-# device, the same nodes in the same order, the same w, l and every other parameter. A folded
+# m; a whole-loop microsecond then costs about twice the schematic's. Only the kit's MOS and bipolar
+# devices are folded, and only where their lines agree in everything but the instance name and the
+# junction geometry: the same kit device, the same nodes in the same order, the same w, l and every
+# other parameter. Resistors stay one line a drawn segment: with m on the kit's res_high_po
+# subcircuits, sibtick_gen's I_T came out 3.7% low at tt (gen_start), so m does not stand for
+# parallel segments there. A folded
 # group of N gets m = N and mult = N (ngspice's m multiplies the device; the kit divides its
 # mismatch sigma by sqrt(mult), so the group draws the spread of N units), and ad, as, pd, ps
 # their mean over the group, so that N times each is the group's drawn total. Capacitors and every
@@ -18,6 +21,7 @@
 
 namespace eval merge {
     variable geometry {ad as pd ps}
+    variable foldable {^sky130_fd_pr__(nfet|pfet|pnp|npn)_}   ;# MOS and bipolar models
 }
 
 # Lines of a SPICE file, continuation lines (+) joined.
@@ -44,6 +48,18 @@ proc merge::subckt {lines} {
     error "no .subckt line"
 }
 
+# Whether a device line (its words) is a kit MOS or bipolar device: its model is the last word
+# before the first parameter.
+proc merge::foldable {words} {
+    variable foldable
+    set model ""
+    foreach w [lrange $words 1 end] {
+        if {[string first = $w] >= 0} { break }
+        set model $w
+    }
+    return [regexp $foldable $model]
+}
+
 # Folds the lines of one flat extracted cell; returns the new lines.
 proc merge::fold {lines name schematic_ports} {
     variable geometry
@@ -64,7 +80,7 @@ proc merge::fold {lines name schematic_ports} {
             lappend out [join [list .subckt $name {*}$schematic_ports]]
             continue
         }
-        if {[string index $head 0] ne "x"} {
+        if {[string index $head 0] ne "x" || ![foldable $words]} {
             if {[llength $order] && $head eq ".ends"} { lappend out {*}[emit $order $groups] ; set order {} }
             lappend out $line
             continue

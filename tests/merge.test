@@ -1,7 +1,7 @@
 # Tests of scripts/merge.tcl (the drawn cells' parallel units folded for simulation) on the
-# netlists in tests/cases/merge/: identical units fold into one device with m and mult, their
+# netlists in tests/cases/merge/: identical MOS units fold into one device with m and mult, their
 # junction geometry the group's mean; devices that differ in a node, the node order or a size stay
-# apart; capacitors and resistors pass; the .subckt takes the schematic's name and port order; a
+# apart; capacitors and resistors (parallel ones too) pass; the .subckt takes the schematic's name and port order; a
 # port that differs, or a device that already carries m, fails.
 package require tcltest 2
 namespace import tcltest::*
@@ -25,10 +25,10 @@ proc line_of {text name} {
     return ""
 }
 
-test merge-count {nine devices fold into six} -body {
+test merge-count {ten devices fold into seven} -body {
     lassign [merge cell.extracted.spice cell.schematic.spice] status output
     list $status $output
-} -result {0 {cell: 9 devices folded into 6}}
+} -result {0 {cell: 10 devices folded into 7}}
 
 test merge-mirror {three identical units: m = mult = 3, as and ps their mean} -body {
     lassign [merge cell.extracted.spice cell.schematic.spice] status output text
@@ -45,10 +45,10 @@ test merge-dummies {two dummies (one on a continuation line) fold} -body {
     line_of $text X5
 } -result {X5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.58 as=0.58 pd=4.58 ps=4.58 w=2 l=8 m=2 mult=2}
 
-test merge-passives {resistors in series and the capacitor pass unchanged} -body {
+test merge-passives {resistors, in series or in parallel, and the capacitor pass unchanged} -body {
     lassign [merge cell.extracted.spice cell.schematic.spice] status output text
-    list [line_of $text X7] [line_of $text X8] [line_of $text C0]
-} -result {{X7 OUT b VSS sky130_fd_pr__res_high_po_0p69 l=18.7} {X8 b VSS VSS sky130_fd_pr__res_high_po_0p69 l=18.7} {C0 a OUT 1.5e-16}}
+    list [line_of $text X7] [line_of $text X8] [line_of $text X9] [line_of $text C0]
+} -result {{X7 OUT b VSS sky130_fd_pr__res_high_po_0p69 l=18.7} {X8 b VSS VSS sky130_fd_pr__res_high_po_0p69 l=18.7} {X9 b VSS VSS sky130_fd_pr__res_high_po_0p69 l=18.7} {C0 a OUT 1.5e-16}}
 
 test merge-ports {the .subckt in the schematic's port order} -body {
     lassign [merge cell.extracted.spice cell.schematic.spice] status output text
